@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile    Wake-up timer build, trim and tests
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/timer.toml
+
+.PHONY: all check-tools trim test measure-tests signoff unit jitter clean
+
+all: test
+
+# ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+
+check-tools:
+	@for tool in ngspice iverilog $(SIGNOFF) $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@$(PYTHON) -c "import pytest" 2>/dev/null || { echo "missing Python package: pytest" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Main job at the typical corner
+# ------------------------------------------------------------------------------
+
+trim: check-tools
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+
+unit: check-tools
+	$(SIGNOFF) sim $(CONFIG) unit --corner tt
+
+jitter: check-tools
+	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+measure-tests: check-tools
+	$(PYTHON) -m pytest -q tests
+
+signoff: check-tools
+	$(SIGNOFF) run $(CONFIG)
+
+test: measure-tests signoff
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,154 @@
+# ==============================================================================
+# measure.py    Period, drift and supply figures from bench data
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Trim bench
+# ------------------------------------------------------------------------------
+
+TARGET_PERIOD_S = 10.0e-3
+BOX_SPAN_C      = 70.0
+BOX_REFERENCE_C = 27.0
+NOMINAL_VDD     = 1.8
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{what} is not a finite number: {value!r}")
+    return float(value)
+
+
+def positive(value, what):
+    value = number(value, what)
+    if value <= 0:
+        raise MeasureError(f"{what} must be positive, got {value}")
+    return value
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file, one time column before each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise MeasureError(f"{path}:{line_number}: {len(fields)} fields, expected {2 * count}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{line_number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{line_number}: value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} rows")
+    times = [row[0] for row in rows]
+    return times, [[row[2 * index + 1] for row in rows] for index in range(count)]
+
+
+def rising_edges(times, values, level):
+    """Times at which values cross level upwards, linearly interpolated."""
+    if len(times) != len(values):
+        raise MeasureError(f"{len(values)} values against {len(times)} times")
+    level = number(level, "the threshold")
+    edges = []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if low < level <= high:
+            start, stop = times[index - 1], times[index]
+            edges.append(start + (stop - start) * (level - low) / (high - low))
+    return edges
+
+
+def period_after_done(times, tick, done, level):
+    """Time done rose and the tick period that follows the first tick after it.
+
+    done rises a few reference cycles after the tick that set the final code,
+    so the first period after done is the second one under that code.
+    """
+    done_edges = rising_edges(times, done, level)
+    if not done_edges:
+        raise MeasureError("done never rose")
+    ticks = [edge for edge in rising_edges(times, tick, level) if edge > done_edges[0]]
+    if len(ticks) < 2:
+        raise MeasureError(f"{len(ticks)} tick rises after done, 2 needed")
+    return done_edges[0], ticks[1] - ticks[0]
+
+
+def period_signed_pct(period, target=TARGET_PERIOD_S):
+    period = positive(period, "the period")
+    return 100.0 * (period - target) / target
+
+
+def period_error_pct(period, target=TARGET_PERIOD_S):
+    return abs(period_signed_pct(period, target))
+
+
+def spread(periods, what):
+    if len(periods) < 2:
+        raise MeasureError(f"{what} needs at least two periods, got {len(periods)}")
+    values = [positive(value, what) for value in periods.values()]
+    return max(values) - min(values)
+
+
+def drift_ppm_per_c(periods_by_temp, reference=BOX_REFERENCE_C, span=BOX_SPAN_C):
+    """Box drift: (Tmax - Tmin) / (T(reference) x span)."""
+    if reference not in periods_by_temp:
+        raise MeasureError(f"no period at {reference} C")
+    low, high = min(periods_by_temp), max(periods_by_temp)
+    if high - low < span:
+        raise MeasureError(f"temperatures {low} to {high} C do not cover {span} C")
+    width = spread(periods_by_temp, "the box")
+    return 1e6 * width / (periods_by_temp[reference] * span)
+
+
+def supply_change_pct(periods_by_vdd, nominal=NOMINAL_VDD):
+    if nominal not in periods_by_vdd:
+        raise MeasureError(f"no period at {nominal} V")
+    width = spread(periods_by_vdd, "the supply sweep")
+    return 100.0 * width / periods_by_vdd[nominal]
+
+
+def flattest_tc(cold_times, hot_times):
+    """TC code with the smallest |t(hot) - t(cold)| over their mean.
+
+    Codes that did not trip at both ends are passed as None and skipped.
+    Ties go to the lower code.
+    """
+    if len(cold_times) != len(hot_times) or not cold_times:
+        raise MeasureError(f"{len(cold_times)} cold and {len(hot_times)} hot charge times")
+    best = None
+    for code, (cold, hot) in enumerate(zip(cold_times, hot_times)):
+        if cold is None or hot is None:
+            continue
+        cold = positive(cold, f"the cold charge time of code {code}")
+        hot = positive(hot, f"the hot charge time of code {code}")
+        slope = abs(hot - cold) / (0.5 * (hot + cold))
+        if best is None or slope < best[1]:
+            best = (code, slope)
+    if best is None:
+        raise MeasureError("no TC code tripped at both temperatures")
+    return best
+
+
+def capacitance(frequency, imag_admittance):
+    frequency = positive(frequency, "the frequency")
+    return number(imag_admittance, "the admittance") / (2.0 * math.pi * frequency)
+
+
+def charge_fc(cap, trip_volts):
+    cap = positive(cap, "the stage capacitance")
+    trip_volts = positive(trip_volts, "the trip voltage")
+    return 1e15 * cap * trip_volts

@@ -1,0 +1,282 @@
+# ==============================================================================
+# noise.py    Stage-time jitter integrals from .noise data
+# ==============================================================================
+
+import math
+import re
+from pathlib import Path
+
+ELECTRON = 1.602176634e-19
+STAGES   = 5
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Grids and interpolation
+# ------------------------------------------------------------------------------
+
+def finite(value, what):
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{what} is not a finite number: {value!r}")
+    return float(value)
+
+
+def ramp(volts, *columns):
+    """The columns sorted by node voltage, after checking that they fit one grid."""
+    if len(volts) < 2:
+        raise MeasureError(f"a ramp needs at least two voltages, got {len(volts)}")
+    for column in columns:
+        if len(column) != len(volts):
+            raise MeasureError(f"{len(column)} values against {len(volts)} voltages")
+    order = sorted(range(len(volts)), key=lambda index: volts[index])
+    sorted_volts = [finite(volts[index], "a node voltage") for index in order]
+    if any(high <= low for low, high in zip(sorted_volts, sorted_volts[1:])):
+        raise MeasureError("the node voltages repeat")
+    return [sorted_volts] + [[column[index] for index in order] for column in columns]
+
+
+def positive(values, what):
+    for value in values:
+        if finite(value, what) <= 0:
+            raise MeasureError(f"{what} must be positive along the ramp, got {value!r}")
+    return values
+
+
+def trapezoid(xs, ys):
+    return sum((x1 - x0) * (y0 + y1) / 2 for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]))
+
+
+def interpolate(xs, ys, x):
+    """Linear in x, held flat beyond the ends."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    high = next(index for index, value in enumerate(xs) if value >= x)
+    low = high - 1
+    share = (x - xs[low]) / (xs[high] - xs[low])
+    return ys[low] + share * (ys[high] - ys[low])
+
+
+def spectrum_at(freqs, spectrum, frequency):
+    """Log-log between points where both ends are positive, linear in log f elsewhere."""
+    if not freqs[0] <= frequency <= freqs[-1]:
+        raise MeasureError(f"{frequency:.3g} Hz is outside the .noise sweep ({freqs[0]:.3g} to {freqs[-1]:.3g} Hz)")
+    high = next(index for index, value in enumerate(freqs) if value >= frequency)
+    if freqs[high] == frequency or high == 0:
+        return spectrum[high]
+    low = high - 1
+    share = math.log(frequency / freqs[low]) / math.log(freqs[high] / freqs[low])
+    if spectrum[low] > 0 and spectrum[high] > 0:
+        return spectrum[low] * (spectrum[high] / spectrum[low]) ** share
+    return spectrum[low] + share * (spectrum[high] - spectrum[low])
+
+
+def log_grid(low, high, per_decade):
+    count = max(2, int(math.ceil(math.log10(high / low) * per_decade)) + 1)
+    return [low * (high / low) ** (index / (count - 1)) for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Ramp integrals
+# ------------------------------------------------------------------------------
+
+def stage_time(volts, currents, caps):
+    """Ts = integral of C dV / I from the first to the last voltage."""
+    volts, currents, caps = ramp(volts, currents, caps)
+    positive(currents, "the charging current")
+    positive(caps, "the node capacitance")
+    return trapezoid(volts, [cap / current for cap, current in zip(caps, currents)])
+
+
+def white_variance(volts, currents, caps, white):
+    """Stage-time variance from a white current noise S (one-sided, A^2/Hz).
+
+    The current depends on the node voltage, not on time, so a noise charge dq
+    at voltage V moves the trajectory by dq / I(V) for good. Summed over the
+    ramp this gives integral of (S/2) C dV / I^3, which counts electrons exactly
+    for shot noise (S = 2qI). Dividing every term by I(Vtrip)^2 instead would
+    hold only for a current that is a function of time alone.
+    """
+    volts, currents, caps, white = ramp(volts, currents, caps, white)
+    positive(currents, "the charging current")
+    positive(caps, "the node capacitance")
+    for value in white:
+        if finite(value, "the white noise density") < 0:
+            raise MeasureError(f"the white noise density is negative: {value!r}")
+    return trapezoid(volts, [density / 2 * cap / current ** 3
+                             for density, cap, current in zip(white, caps, currents)])
+
+
+def window(frequency, duration):
+    """|H(f)|^2 of a rectangular window of one stage time."""
+    angle = math.pi * frequency
+    return (math.sin(angle * duration) / angle) ** 2
+
+
+def window_integral(freqs, spectrum, duration, low, high, per_decade=400):
+    """Integral from low to high of S(f) |H(f)|^2 df, S sampled at freqs."""
+    grid = log_grid(low, high, per_decade)
+    return trapezoid(grid, [spectrum_at(freqs, spectrum, frequency) * window(frequency, duration)
+                            for frequency in grid])
+
+
+def flicker_variance(volts, currents, caps, freqs, excess, low, high):
+    """Stage-time variance from the noise above the white floor.
+
+    Each voltage's excess is weighted by 1/I(V)^2 as in white_variance and
+    averaged over the time spent there. The result is then treated as a
+    stationary spectrum seen through the window of one stage time. This is an
+    approximation for a spectrum that changes along the ramp. The integral
+    runs from low (set by the record length) to high, above which the excess
+    is taken as zero.
+    """
+    volts, currents, caps, excess = ramp(volts, currents, caps, excess)
+    positive(currents, "the charging current")
+    positive(caps, "the node capacitance")
+    duration = stage_time(volts, currents, caps)
+    weighted = []
+    for column in range(len(freqs)):
+        weights = [row[column] / current ** 2 * cap / current for row, current, cap in zip(excess, currents, caps)]
+        weighted.append(trapezoid(volts, weights) / duration)
+    return window_integral(freqs, weighted, duration, low, high)
+
+
+def solve(matrix, vector):
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise MeasureError("the noise fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [value - factor * lead for value, lead in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def split_white(freqs, spectrum, top, decades=2):
+    """White floor and flicker excess from a fit W + B/f + A f^2 over the decades below top.
+
+    The f^2 term is the thermal noise of the array switches seen through their
+    capacitors. It only appears because the node is held by an ideal source,
+    so it is dropped from both parts.
+    """
+    spectrum_at(freqs, spectrum, top)
+    band = [(frequency, value) for frequency, value in zip(freqs, spectrum) if top / 10 ** decades <= frequency <= top]
+    if len(band) < 4 or min(value for _, value in band) <= 0:
+        raise MeasureError(f"too few positive .noise points below {top:.3g} Hz to find the white floor")
+    basis = lambda frequency: (1.0, 1 / frequency, frequency ** 2)
+    matrix = [[sum(basis(f)[i] * basis(f)[j] / v ** 2 for f, v in band) for j in range(3)] for i in range(3)]
+    vector = [sum(basis(f)[i] / v for f, v in band) for i in range(3)]
+    scales = [math.sqrt(matrix[index][index]) for index in range(3)]
+    scaled = [[matrix[i][j] / (scales[i] * scales[j]) for j in range(3)] for i in range(3)]
+    white, _, rising = (value / scale for value, scale in zip(solve(scaled, [value / scale for value, scale in zip(vector, scales)]), scales))
+    white = max(0.0, white)
+    rising = max(0.0, rising)
+    return white, [max(0.0, value - white - rising * frequency ** 2) for frequency, value in zip(freqs, spectrum)]
+
+
+def band_power(freqs, spectrum, low, high, per_decade=100):
+    """Integral of S(f) df from low to high."""
+    grid = log_grid(low, high, per_decade)
+    return trapezoid(grid, [spectrum_at(freqs, spectrum, frequency) for frequency in grid])
+
+
+# ------------------------------------------------------------------------------
+# Threshold and period
+# ------------------------------------------------------------------------------
+
+def first_rise(xs, ys, level):
+    """x where ys first rises through level, linear between samples."""
+    for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]):
+        if y0 < level <= y1:
+            return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+    raise MeasureError(f"the sweep never rises through {level:g}")
+
+
+def slowest_point(volts, currents):
+    """Index of the smallest charging current, where regeneration sets in."""
+    volts, currents = ramp(volts, currents)
+    positive(currents, "the charging current")
+    index = min(range(len(currents)), key=lambda position: currents[position])
+    return volts[index], currents[index]
+
+
+def inverter_variance(noise_rms, cap, current):
+    """Trip-point noise turned into time through the node slope I/C."""
+    for value, what in ((noise_rms, "the inverter noise"), (cap, "the node capacitance"), (current, "the slope current")):
+        if finite(value, what) <= 0:
+            raise MeasureError(f"{what} must be positive, got {value!r}")
+    return (noise_rms * cap / current) ** 2
+
+
+def period_ppm(stage_variance, duration, stages=STAGES):
+    """RMS period jitter in ppm, stages adding in power."""
+    if finite(stage_variance, "the stage variance") < 0 or finite(duration, "the stage time") <= 0:
+        raise MeasureError(f"no period jitter from variance {stage_variance!r} and stage time {duration!r}")
+    return 1e6 * math.sqrt(stages * stage_variance) / (stages * duration)
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+def read_columns(path, count):
+    """Rows of a wrdata file, with the repeated scale columns dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2 * count:
+            raise MeasureError(f"{path}:{number}: expected {2 * count} columns, got {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} rows")
+    return rows
+
+
+def read_spectrum(path, count=1):
+    """Frequencies and noise densities (V/sqrt(Hz)) squared into V^2/Hz."""
+    rows = read_columns(path, count)
+    freqs = [row[0] for row in rows]
+    if any(high <= low for low, high in zip(freqs, freqs[1:])) or freqs[0] <= 0:
+        raise MeasureError(f"{path}: the frequencies are not positive and rising")
+    columns = []
+    for column in range(1, count + 1):
+        densities = [row[column] for row in rows]
+        if any(value < 0 for value in densities):
+            raise MeasureError(f"{path}: negative noise density")
+        columns.append([value ** 2 for value in densities])
+    return freqs, columns
+
+
+def read_values(text, names):
+    """{name: value} of the lines 'name = number' in an ngspice log; each name must appear."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+        found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise MeasureError(f"ngspice printed no {name}")
+        try:
+            values[name] = finite(float(found[name.lower()]), name)
+        except ValueError:
+            raise MeasureError(f"ngspice printed {name} = {found[name.lower()]!r}, not a number") from None
+    return values

@@ -1,0 +1,60 @@
+# ==============================================================================
+# spicerun.py    Batch ngspice runs for the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class RunError(Exception):
+    pass
+
+
+# The log lines that make a run worthless
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such (command|vector)"
+                     r"|unable to open|too (few|many) parameters|is not available|failed!|doanalyses:(?! *pause requested)", re.I | re.M)
+
+
+def environment():
+    """The run folder, header, netlist and supply that signoff hands a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise RunError(f"SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({error})")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise RunError(f"{path} is missing")
+    return folder, header, netlist, vdd
+
+
+def simulate(lines, deck, sparse=False):
+    """Run one deck in batch mode and return its log, or raise on any failure."""
+    deck.write_text("\n".join(lines) + "\n")
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=deck.parent)
+    text = log.read_text()
+    if done.returncode:
+        raise RunError(f"ngspice exited with {done.returncode}; see {log}")
+    if failure := FAILURE.search(text):
+        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
+        raise RunError(f"ngspice: {line}; see {log}")
+    if sparse and ("Using SPARSE" not in text or "Using KLU" in text):
+        raise RunError(f"ngspice did not use its sparse solver, and .noise is not trusted with KLU; see {log}")
+    return text
+
+
+def printed(text, name):
+    """The last value printed as 'name = number' in a log."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise RunError(f"{name} was not printed")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise RunError(f"{name} is not a number: {found[-1]!r}")

@@ -1,0 +1,116 @@
+Start-up from a 10 us supply ramp
+* ==============================================================================
+* startup.sp    One-hot start and first tick after a supply ramp
+* ==============================================================================
+* Codes tc 8, rng 3, fc 64, tied through 10 kohm. The run stops at the second
+* tick. Its bound is 12 stage times at 50 times the typical stage time of
+* 2 ms, sized for ss_cold.
+
+.include $ROOT/spice/timer.spice
+
+vsup  vdd  0 pwl(0 0 10u {vdd})
+rhigh vdd  code_high 10k
+rlow  code_low 0 10k
+
+xtimer vdd 0 code_low code_low code_low code_high code_high code_high code_low
++ code_low code_low code_low code_low code_low code_low code_high tick timer
+ctick tick 0 50f
+
+.control
+set num_threads=1
+let bound = 1.2
+set bound_value = "$&bound"
+save v(vdd) v(xtimer.xring.xs0.x)
+
+* ------------------------------------------------------------------------------
+* Time scale
+* ------------------------------------------------------------------------------
+
+* Every handoff is a regenerative jump that ngspice can take in one step and
+* land in another latch state. The step is therefore held to a fraction of
+* the time that stage 0 takes to charge to 0.1 V at this corner, found by a
+* short first run with 1 us steps.
+stop when v(xtimer.xring.xs0.x) > 0.1
+tran 1u $bound_value 0 1u uic
+meas tran scale when v(xtimer.xring.xs0.x)=0.1 rise=1
+let step = scale/20
+let half = vecmax(v(vdd))/2
+set step_value = "$&step"
+set half_value = "$&half"
+destroy all
+delete all
+save v(vdd) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.en3)
++ v(xtimer.en4) v(xtimer.xring.xs0.x)
+
+* ------------------------------------------------------------------------------
+* Run to the second tick
+* ------------------------------------------------------------------------------
+
+stop when v(tick) > $half_value
+tran 1u $bound_value 0 $step_value uic
+delete all
+stop when v(tick) < $half_value
+resume
+delete all
+stop when v(tick) > $half_value
+resume
+let ramp = 10e-6
+let half = $half_value
+
+* ------------------------------------------------------------------------------
+* Handoffs and ticks
+* ------------------------------------------------------------------------------
+
+meas tran tick1 when v(tick)=$half_value rise=1
+meas tran tick2 when v(tick)=$half_value rise=2
+meas tran hand1 when v(xtimer.en1)=$half_value rise=1
+meas tran hand2 when v(xtimer.en2)=$half_value rise=1
+meas tran hand3 when v(xtimer.en3)=$half_value rise=1
+meas tran hand5 when v(xtimer.en0)=$half_value rise=2
+meas tran hand6 when v(xtimer.en1)=$half_value rise=2
+meas tran hand7 when v(xtimer.en2)=$half_value rise=2
+meas tran hand8 when v(xtimer.en3)=$half_value rise=2
+
+let first_tick_periods = (tick1 - ramp)/(tick2 - tick1)
+
+* ------------------------------------------------------------------------------
+* Charging stages, mid-way through each stage time
+* ------------------------------------------------------------------------------
+
+let count = (v(xtimer.en0) gt half) + (v(xtimer.en1) gt half) + (v(xtimer.en2) gt half)
++ + (v(xtimer.en3) gt half) + (v(xtimer.en4) gt half)
+let edges = vector(10)
+let edges[0] = ramp
+let edges[1] = hand1
+let edges[2] = hand2
+let edges[3] = hand3
+let edges[4] = tick1
+let edges[5] = hand5
+let edges[6] = hand6
+let edges[7] = hand7
+let edges[8] = hand8
+let edges[9] = tick2
+
+* A stage that is passed over leaves its handoffs out of order, and is
+* counted here because charging_stages alone would not show it.
+let handoff_skips = 0
+let charging_stages = 1
+let index = 0
+while index < 9
+  if edges[index + 1] <= edges[index]
+    let handoff_skips = handoff_skips + 1
+  end
+  let middle = (edges[index] + edges[index + 1])/2
+  meas tran sample find count at=$&middle
+  if abs(sample - 1) > abs(charging_stages - 1)
+    let charging_stages = sample
+  end
+  if abs(sample - 1) = abs(charging_stages - 1) and sample > charging_stages
+    let charging_stages = sample
+  end
+  let index = index + 1
+end
+
+print charging_stages first_tick_periods handoff_skips
+.endc
+.end

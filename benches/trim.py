@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# trim.py    Production trim of the timer and its trimmed figures
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+TC_CODES       = range(16)
+TC_TEMPS       = (0, 70)
+TC_RANGE       = 3
+TC_FC          = 64
+BOX_TEMPS      = (0, 15, 27, 40, 55, 70)
+SUPPLIES       = (1.71, 1.8, 1.89)
+SEARCH_TEMP    = 27
+
+STAGE_TIME_S   = 2.0e-3
+STAGE_BOUND    = 200
+
+# The trip edge is regenerative and is found only on the step after it
+# starts, so the step is held to a fraction of a stage time.
+STAGE_STEPS    = 500
+COUNT_FULL_S   = 25.5e-3
+SEARCH_PHASES  = 21
+AFTER_DONE     = 3
+BOX_PERIODS    = 3
+BOX_MARGIN     = 2.0
+
+TIE_OHMS       = "10k"
+EDGE           = "10n"
+REF_PERIOD     = 100e-6
+CAP_FREQUENCY  = 10e3
+
+# The charging path hands over to the boost once the threshold inverter's
+# output leaves its rail; that node voltage is taken as the trip point.
+BOOST_ONSET    = 0.9
+
+CODE_PINS      = ["tc0", "tc1", "tc2", "tc3", "rng0", "rng1", "rng2",
+                  "fc0", "fc1", "fc2", "fc3", "fc4", "fc5", "fc6"]
+ENGINE_PINS    = ["rng2", "rng1", "rng0", "fc6", "fc5", "fc4", "fc3", "fc2", "fc1", "fc0"]
+OTHER_STAGES   = {f"{name}{index}" for name in ("en", "trip") for index in range(1, 5)}
+NODE           = "xone.xs0.x"
+INVERTER       = "xone.xs0.o1"
+
+# A measure that finds no edge reports an error and is handled by its reader.
+# The Icarus shim reports a time reversal when ngspice rejects a step after
+# the Verilog side has advanced. The engine acts only on 100 us clock edges,
+# so a reversal of one step is harmless there.
+BENIGN         = r"measure|meas tran|time reversal .* in Icarus Shim VPI"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({error})")
+        self.walls = {}
+
+    def run(self, name, text):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = folder / "ngspice.log"
+        started = time.monotonic()
+        with log.open("w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                  stdout=output, stderr=subprocess.STDOUT)
+        self.walls[name] = time.monotonic() - started
+        lines = log.read_text(errors="replace").splitlines()
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+        for line in lines:
+            if "error" in line.lower() and not re.search(BENIGN, line, re.IGNORECASE):
+                raise BenchError(f"ngspice: {line.strip()}; see {log}")
+        values = {}
+        for line in lines:
+            found = re.match(r"^(\w+)\s+=\s+(\S+)\s*$", line)
+            if found:
+                values[found.group(1)] = found.group(2)
+        return folder, values
+
+    def head(self, title):
+        return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+
+    def kit_cells(self):
+        """The kit's buf_1, taken from the standard-cell library of the header's kit."""
+        found = re.search(r"(\S+/sky130A)/libs\.tech/", self.header.read_text())
+        if not found:
+            raise BenchError(f"no sky130A path in {self.header}")
+        library = Path(found.group(1)) / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        if not library.is_file():
+            raise BenchError(f"{library} is missing")
+        text = library.read_text()
+        start = text.find(".subckt sky130_fd_sc_hd__buf_1 ")
+        end = text.find(".ends", start)
+        if start < 0 or end < 0:
+            raise BenchError(f"no sky130_fd_sc_hd__buf_1 in {library}")
+        return text[start:end] + ".ends\n"
+
+
+def value(values, name, where):
+    if name not in values:
+        raise BenchError(f"{where}: ngspice printed no {name}")
+    try:
+        return float(values[name])
+    except ValueError:
+        raise BenchError(f"{where}: {name} = {values[name]!r} is not a number") from None
+
+
+def ties(codes):
+    """One resistor a code pin, to the rail of its bit."""
+    lines = []
+    for pin in CODE_PINS:
+        bus, bit = pin.rstrip("0123456789"), int(pin.lstrip("tcfrng"))
+        rail = "vdd" if (codes[bus] >> bit) & 1 else "0"
+        lines.append(f"rtie_{pin} {pin} {rail} {TIE_OHMS}")
+    return "\n".join(lines) + "\n"
+
+
+def one_stage(netlist):
+    """Stage 0 of the ring with its shared helpers, as subcircuit trim_stage.
+
+    The ring's own body is reused, less the instances on stages 1 to 4, so
+    the bench follows the ring's helper subcircuits as they are.
+    """
+    lines, body, inside = [], [], False
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "ring"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and not words[0].startswith("*"):
+            if not set(words) & OTHER_STAGES:
+                body.append(line)
+    if not body or not any(words.split()[0] == "xs0" for words in body):
+        raise BenchError(f"no ring with a stage xs0 in {netlist}")
+    ports = " ".join(["vdd", "vss", "en0", "trip0"] + CODE_PINS)
+    return f".subckt trim_stage {ports}\n" + "\n".join(body) + "\n.ends trim_stage\n"
+
+
+def stage_lines(netlist):
+    return one_stage(netlist) + f"""
+xone  vdd 0 en trip {" ".join(CODE_PINS)} trim_stage
+cload trip 0 5f
+"""
+
+
+# ------------------------------------------------------------------------------
+# Step a: TC sweep on one stage
+# ------------------------------------------------------------------------------
+
+def tc_sweep(bench):
+    vdd = bench.vdd
+    half = vdd / 2
+    bound = STAGE_BOUND * STAGE_TIME_S
+    step = STAGE_TIME_S / STAGE_STEPS
+    times = {}
+    for temp in TC_TEMPS:
+        text = bench.head(f"TC sweep of one stage at {temp} C")
+        text += f"vdd vdd 0 {vdd}\n"
+        text += f"ven en_src 0 pwl(0 0 20u 0 {20e-6 + 10e-9:.8g} {vdd})\nren en_src en {TIE_OHMS}\n"
+        text += stage_lines(bench.netlist)
+        for pin in CODE_PINS:
+            text += f"rtie_{pin} {pin} {pin}_src {TIE_OHMS}\nvtie_{pin} {pin}_src 0 0\n"
+        control = ["set num_threads=1", f"option temp={temp}", "save en trip",
+                   f"stop when v(trip) > {half}"]
+        codes = {"tc": 0, "rng": TC_RANGE, "fc": TC_FC}
+        for code in TC_CODES:
+            codes["tc"] = code
+            for pin in CODE_PINS:
+                bus, bit = pin.rstrip("0123456789"), int(pin.lstrip("tcfrng"))
+                control.append(f"alter vtie_{pin} dc = {vdd if (codes[bus] >> bit) & 1 else 0}")
+            control += [f"tran {step:.3g} {bound:.6g} 0 {step:.3g}",
+                        f"meas tran release_{code} when v(en)={half} rise=1",
+                        f"meas tran tripped_{code} when v(trip)={half} rise=1"]
+        text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+        _, values = bench.run(f"tc_{temp}c", text)
+
+        # a code that never trips within the bound prints no tripped value
+        column = []
+        for code in TC_CODES:
+            if f"tripped_{code}" in values:
+                column.append(value(values, f"tripped_{code}", f"tc_{temp}c")
+                              - value(values, f"release_{code}", f"tc_{temp}c"))
+            else:
+                column.append(None)
+        times[temp] = column
+    cold, hot = TC_TEMPS
+    code, slope = measure.flattest_tc(times[cold], times[hot])
+    return code, slope, times
+
+
+# ------------------------------------------------------------------------------
+# Step b: search with the engine
+# ------------------------------------------------------------------------------
+
+def engine_lines(vdd):
+    half = vdd / 2
+    engine_in = " ".join(f"{pin}_d" for pin in ENGINE_PINS)
+    engine_out = " ".join(f"{pin}_a" for pin in ENGINE_PINS)
+    buffers = "\n".join(f"xbuf_{pin} {pin}_a 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_1"
+                        for pin in ENGINE_PINS)
+    high = REF_PERIOD / 2 - 10e-9
+    return f"""
+* tester
+vref   ref_src   0 pulse(0 {vdd} 0 {EDGE} {EDGE} {high:.8g} {REF_PERIOD:.8g})
+rref   ref_src   clk_ref 1k
+vrst   rst_src   0 pwl(0 0 2u 0 2.01u {vdd})
+rrst   rst_src   rst_n 1k
+vstart start_src 0 pwl(0 0 20u 0 20.01u {vdd})
+rstart start_src start 1k
+cref   clk_ref   0 10f
+crst   rst_n     0 10f
+cstart start     0 10f
+
+* bridges and engine
+ain [clk_ref rst_n start tick] [clk_d rst_d start_d tick_d] to_logic
+.model to_logic adc_bridge in_low={half} in_high={half} rise_delay=1n fall_delay=1n
+aengine [clk_d rst_d start_d tick_d] [{engine_in} done_d] engine
+.model engine d_cosim simulation="ivlng" sim_args=["trim_engine.vvp"] delay=1n
+aout [{engine_in} done_d] [{engine_out} done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise={EDGE} t_fall={EDGE}
+
+* code buffers
+{buffers}
+"""
+
+
+def wait_ticks(count, half):
+    lines = []
+    for _ in range(count):
+        lines += ["delete all", f"stop when v(tick) < {half}", "resume",
+                  "delete all", f"stop when v(tick) > {half}", "resume"]
+    return lines
+
+
+def search(bench, tc_code):
+    vdd = bench.vdd
+    half = vdd / 2
+    folder = bench.folder / "search"
+    folder.mkdir(parents=True, exist_ok=True)
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_engine.vvp"),
+                            str(ROOT / "rtl" / "trim_engine.sv")],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed: {built.stderr.strip()}")
+    (folder / "kit_cells.spice").write_text(bench.kit_cells())
+
+    bound = (SEARCH_PHASES + AFTER_DONE + 1) * COUNT_FULL_S
+    text = bench.head(f"Trim search at {SEARCH_TEMP} C with the engine")
+    text += f".include {ROOT / 'spice' / 'timer.spice'}\n.include kit_cells.spice\n"
+    text += f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
+    text += "".join(f"rtie_tc{bit} tc{bit} {'vdd' if (tc_code >> bit) & 1 else '0'} {TIE_OHMS}\n"
+                    for bit in range(4))
+    text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
+    text += "ctick tick 0 50f\n"
+    text += engine_lines(vdd)
+    rng_sum = " + ".join(f"{1 << bit}*(v(rng{bit})[last] gt {half})" for bit in range(3))
+    fc_sum = " + ".join(f"{1 << bit}*(v(fc{bit})[last] gt {half})" for bit in range(7))
+    control = ["set num_threads=1", f"option temp={SEARCH_TEMP}",
+               "save tick done " + " ".join(ENGINE_PINS),
+               f"stop when v(done) > {half}",
+               f"tran 10u {bound:.6g}",
+               "let last = length(time) - 1",
+               f"let rng_code = {rng_sum}",
+               f"let fc_code = {fc_sum}",
+               'echo "rng_code = $&rng_code"',
+               'echo "fc_code = $&fc_code"']
+    control += wait_ticks(2, half)
+    control += ["wrdata search.txt v(tick) v(done)"]
+    text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    folder, values = bench.run("search", text)
+
+    times, (tick, done) = measure.read_columns(folder / "search.txt", 2)
+    try:
+        done_at, period = measure.period_after_done(times, tick, done, half)
+    except measure.MeasureError as error:
+        raise BenchError(f"search: {error} within {bound * 1e3:.0f} ms; see {folder}")
+    rng_code = int(value(values, "rng_code", "search"))
+    fc_code = int(value(values, "fc_code", "search"))
+    return rng_code, fc_code, period, done_at, times[-1]
+
+
+# ------------------------------------------------------------------------------
+# Steps c and d: box and supply at the trimmed codes
+# ------------------------------------------------------------------------------
+
+def trimmed_period(bench, name, codes, temp, vdd, expected):
+    half = vdd / 2
+    bound = (BOX_PERIODS + 1) * BOX_MARGIN * expected
+    text = bench.head(f"Timer at the trimmed codes, {temp} C, {vdd} V")
+    text += f".include {ROOT / 'spice' / 'timer.spice'}\n"
+    text += f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
+    text += ties(codes)
+    text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
+    text += "ctick tick 0 50f\n"
+    control = ["set num_threads=1", f"option temp={temp}", "save tick",
+               f"stop when v(tick) > {half}", f"tran 10u {bound:.6g}"]
+    control += wait_ticks(BOX_PERIODS - 1, half)
+    control += ["wrdata ticks.txt v(tick)"]
+    text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    folder, _ = bench.run(name, text)
+    times, (tick,) = measure.read_columns(folder / "ticks.txt", 1)
+    edges = measure.rising_edges(times, tick, half)
+    if len(edges) < BOX_PERIODS:
+        raise BenchError(f"{name}: {len(edges)} tick rises within {bound * 1e3:.0f} ms, "
+                         f"{BOX_PERIODS} needed; see {folder}")
+    return edges[BOX_PERIODS - 1] - edges[BOX_PERIODS - 2]
+
+
+# ------------------------------------------------------------------------------
+# Step e: charge per cycle
+# ------------------------------------------------------------------------------
+
+def charge(bench, codes):
+    vdd = bench.vdd
+    half = vdd / 2
+    bound = STAGE_BOUND * STAGE_TIME_S
+    step = STAGE_TIME_S / STAGE_STEPS
+    body = f"vdd vdd 0 {vdd}\n" + ties(codes) + stage_lines(bench.netlist)
+
+    text = bench.head(f"Trip point of one stage at {SEARCH_TEMP} C")
+    text += body
+    text += f"ven en_src 0 pwl(0 0 20u 0 {20e-6 + 10e-9:.8g} {vdd})\nren en_src en {TIE_OHMS}\n"
+    text += f""".control
+set num_threads=1
+option temp={SEARCH_TEMP}
+save en trip {NODE} {INVERTER}
+stop when v(trip) > {half}
+tran {step:.3g} {bound:.6g} 0 {step:.3g}
+meas tran trip_volts find v({NODE}) when v({INVERTER})={BOOST_ONSET * vdd} fall=1
+echo "trip_volts = $&trip_volts"
+.endc
+.end
+"""
+    _, values = bench.run("charge_trip", text)
+    trip_volts = value(values, "trip_volts", "charge_trip")
+
+    # The stage is held charging while the node is forced to half the trip
+    # point, so only capacitance sits in the imaginary part of the admittance.
+    text = bench.head(f"Charging-node capacitance of one stage at {SEARCH_TEMP} C")
+    text += body
+    text += f"ren vdd en {TIE_OHMS}\nvnode {NODE} 0 dc {trip_volts / 2:.6g} ac 1\n"
+    text += f""".control
+set num_threads=1
+option temp={SEARCH_TEMP}
+ac lin 1 {CAP_FREQUENCY:.6g} {CAP_FREQUENCY:.6g}
+let admittance = imag(-i(vnode))
+echo "admittance = $&admittance"
+.endc
+.end
+"""
+    _, values = bench.run("charge_cap", text)
+    cap = measure.capacitance(CAP_FREQUENCY, value(values, "admittance", "charge_cap"))
+    return measure.charge_fc(cap, trip_volts), cap, trip_volts
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    bench = Bench()
+    started = time.monotonic()
+
+    tc_code, slope, tc_times = tc_sweep(bench)
+    cold, hot = TC_TEMPS
+    print(f"{'tc':>4} {'t_' + str(cold) + 'c_ms':>12} {'t_' + str(hot) + 'c_ms':>12}", file=sys.stderr)
+    for code in TC_CODES:
+        row = [tc_times[cold][code], tc_times[hot][code]]
+        print(f"{code:>4} " + " ".join(f"{'none':>12}" if item is None else f"{item * 1e3:>12.4f}"
+                                       for item in row), file=sys.stderr)
+    for code in TC_CODES:
+        for temp in TC_TEMPS:
+            if tc_times[temp][code] is not None:
+                print(f"tc{code}_charge_{temp}c_ms = {tc_times[temp][code] * 1e3:.6g}")
+    print(f"tc_code = {tc_code}")
+    print(f"tc_slope_pct = {100 * slope:.4g}")
+
+    rng_code, fc_code, period, done_at, ran = search(bench, tc_code)
+    print(f"rng_code = {rng_code}")
+    print(f"fc_code = {fc_code}")
+    print(f"done_ms = {done_at * 1e3:.4f}")
+    print(f"search_ran_ms = {ran * 1e3:.4f}")
+    print(f"period_ms = {period * 1e3:.6g}")
+    print(f"period_signed_pct = {measure.period_signed_pct(period):.4g}")
+    print(f"period_error_pct = {measure.period_error_pct(period):.4g}")
+
+    codes = {"tc": tc_code, "rng": rng_code, "fc": fc_code}
+    box = {}
+    for temp in BOX_TEMPS:
+        box[temp] = trimmed_period(bench, f"box_{temp}c", codes, temp, bench.vdd, period)
+        print(f"box_{temp}c_ms = {box[temp] * 1e3:.6g}")
+    print(f"drift_ppm_per_c = {measure.drift_ppm_per_c(box):.5g}")
+
+    supply = {}
+    for vdd in SUPPLIES:
+        name = f"supply_{vdd:.2f}".replace(".", "v")
+        supply[vdd] = trimmed_period(bench, name, codes, SEARCH_TEMP, vdd, period)
+        print(f"{name}_ms = {supply[vdd] * 1e3:.6g}")
+    print(f"supply_change_pct = {measure.supply_change_pct(supply):.4g}")
+
+    # The charge carried by the charging path up to the trip point: the boost
+    # moves the node the rest of the way to the rail.
+    charge_fc, cap, trip_volts = charge(bench, codes)
+    print(f"stage_cap_pf = {cap * 1e12:.5g}")
+    print(f"trip_v = {trip_volts:.4g}")
+    print(f"charge_fc = {charge_fc:.5g}")
+
+    for name, seconds in bench.walls.items():
+        print(f"wall_{name}_s = {seconds:.1f}")
+    print(f"wall_total_s = {time.monotonic() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

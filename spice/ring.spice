@@ -1,0 +1,216 @@
+* ==============================================================================
+* ring.spice    Five-stage leakage-charged ring
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Native charging stack
+* ------------------------------------------------------------------------------
+* Five 0.9 um units in series, gates on the stack's source. 0.9 um is the
+* longest binned length. Width sets the range weight: narrow natives are far
+* from linear in width (0.42 um carries a fifth of what 0.6 um does), so each
+* range's width was read off a DC sweep at 0.75 V, tt, for steps of 2.
+
+.subckt ring_native top x vss w=0.42
+xn1 top x  s1 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn2 s1  x  s2 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn3 s2  x  s3 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn4 s3  x  s4 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn5 s4  x  x  vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends ring_native
+
+* ------------------------------------------------------------------------------
+* One stage
+* ------------------------------------------------------------------------------
+* en high charges the node x, en low holds it discharged.
+
+.subckt ring_stage vdd vss en trip tc0 tc1 tc2 tc3
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
++ fc0 fc1 fc2 fc3 fc4 fc5 fc6 bias
+
+* local enable inverter
+xeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* stage rail
+* 1 um switches: off leakage in the fA range, far below one unit's current
+xrail rail enb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold rail enb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* range switches, one-hot from the decoder
+xr0 top0 selb0 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr1 top1 selb1 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2 top2 selb2 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr3 top3 selb3 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr4 top4 selb4 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr5 top5 selb5 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr6 top6 selb6 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr7 top7 selb7 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* native stacks, 1 to 128 units
+xg0 top0 x vss ring_native w=0.42
+xg1 top1 x vss ring_native w=0.46
+xg2 top2 x vss ring_native w=0.51
+xg3 top3 x vss ring_native w=0.59
+xg4 top4 x vss ring_native w=0.72
+xg5 top5 x vss ring_native w=1.25
+xg6 top6 x vss ring_native w=2.45
+xg7 top7 x vss ring_native w=4.8
+
+* off PMOS segments, 1, 2, 4 and 8 units
+* unit copies, not wider devices: the off current of a 0.15 um pfet is not
+* monotonic in width across the model's bins
+xp0a t0 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp1a t1 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp1b t1 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2a t2 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2b t2 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2c t2 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2d t2 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3a t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3b t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3c t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3d t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3e t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3f t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3g t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp3h t3 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* TC switches
+* NMOS passes the 0 to 0.8 V node well; 1 um keeps a disabled segment's
+* floating drain from leaking into the node
+xt0 t0 tc0 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1 t1 tc1 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2 t2 tc2 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3 t3 tc3 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* frequency array, C(k) = C0 + k Cu with Cu = 45 fF
+xc0  x  vss sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
+xcb0 x  b0  sky130_fd_pr__cap_mim_m3_1 w=4.59  l=4.59
+xcb1 x  b1  sky130_fd_pr__cap_mim_m3_1 w=6.55  l=6.55
+xcb2 x  b2  sky130_fd_pr__cap_mim_m3_1 w=9.33  l=9.33
+xcb3 x  b3  sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
+xcb4 x  b4  sky130_fd_pr__cap_mim_m3_1 w=18.81 l=18.81
+xcb5 x  b5  sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
+xcb6 x  b6  sky130_fd_pr__cap_mim_m3_1 w=37.77 l=37.77
+xsb0 b0 fc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb1 b1 fc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb2 b2 fc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb3 b3 fc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsb4 b4 fc4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsb5 b5 fc5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsb6 b6 fc6 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=4.0  ps=4.0
+
+* discharge switch
+xdis x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* starved threshold inverter
+* The load mirrors the shared native reference, and the input device sits on
+* two NMOS diodes. Both sides are NMOS subthreshold currents, so the trip
+* point (0.72 V at tt) tracks process and barely moves with supply.
+xload  o1   bias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xin    o1   x    deg  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdeg   deg  deg  deg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdeg2  deg2 deg2 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* inverter reset while held
+* The pA load alone would take milliseconds to pull o1 back up. The reset
+* waits for the node to fall below a PMOS threshold as well, so trip stays
+* high for the few hundred ns of the discharge and the next latch is set
+* firmly before its set input goes away.
+xrst1  rst  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrst2  o1   x    rst  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* boost, off while the stage is held
+xbe  bst enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbo  x   o1  bst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* trip output
+* o1 bottoms out near 0.73 V on the diode stack, so the first inverter is
+* skewed to switch near 1.1 V, and two more give a clean edge to the latch.
+xop trip_a o1     vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+xon trip_a o1     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp trip_b trip_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn trip_b trip_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp trip   trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdn trip   trip_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads
+cwx  x    vss 10f
+cwo  o1   vss 2f
+cwt  trip vss 5f
+
+.ends ring_stage
+
+* ------------------------------------------------------------------------------
+* Trip-point reference, shared by the five stages
+* ------------------------------------------------------------------------------
+* A native stack with its gate at vss, lifted by one NMOS diode, sinks a few pA
+* (7.6 pA at tt, 27 C) from a PMOS diode. The stages mirror it 1:1.
+
+.subckt ring_bias vdd vss bias
+xdiode bias bias vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref1  bias vss  ref1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref2  ref1 vss  ref2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xref3  ref2 vss  lift vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlift  lift lift vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+cwb    bias vss 5f
+.ends ring_bias
+
+* ------------------------------------------------------------------------------
+* Range decoder, shared by the five stages
+* ------------------------------------------------------------------------------
+
+.subckt ring_decode vdd vss rng0 rng1 rng2
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
+
+* true and complement
+xi0p r0b rng0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0n r0b rng0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p r1b rng1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n r1b rng1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p r2b rng2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n r2b rng2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* one NAND3 a range
+xd0 selb0 r0b  r1b  r2b  vdd vss ring_nand3
+xd1 selb1 rng0 r1b  r2b  vdd vss ring_nand3
+xd2 selb2 r0b  rng1 r2b  vdd vss ring_nand3
+xd3 selb3 rng0 rng1 r2b  vdd vss ring_nand3
+xd4 selb4 r0b  r1b  rng2 vdd vss ring_nand3
+xd5 selb5 rng0 r1b  rng2 vdd vss ring_nand3
+xd6 selb6 r0b  rng1 rng2 vdd vss ring_nand3
+xd7 selb7 rng0 rng1 rng2 vdd vss ring_nand3
+
+.ends ring_decode
+
+.subckt ring_nand3 y a b c vdd vss
+xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc y  c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna y  a n1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb n1 b n2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends ring_nand3
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+
+.subckt ring vdd vss en0 en1 en2 en3 en4 trip0 trip1 trip2 trip3 trip4
++ tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6
+
+xdecode vdd vss rng0 rng1 rng2 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 ring_decode
+xbias   vdd vss bias ring_bias
+
+xs0 vdd vss en0 trip0 tc0 tc1 tc2 tc3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
++ fc0 fc1 fc2 fc3 fc4 fc5 fc6 bias ring_stage
+xs1 vdd vss en1 trip1 tc0 tc1 tc2 tc3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
++ fc0 fc1 fc2 fc3 fc4 fc5 fc6 bias ring_stage
+xs2 vdd vss en2 trip2 tc0 tc1 tc2 tc3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
++ fc0 fc1 fc2 fc3 fc4 fc5 fc6 bias ring_stage
+xs3 vdd vss en3 trip3 tc0 tc1 tc2 tc3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
++ fc0 fc1 fc2 fc3 fc4 fc5 fc6 bias ring_stage
+xs4 vdd vss en4 trip4 tc0 tc1 tc2 tc3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
++ fc0 fc1 fc2 fc3 fc4 fc5 fc6 bias ring_stage
+
+.ends ring
