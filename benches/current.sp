@@ -21,24 +21,13 @@ ctick tick 0 50f
 set num_threads=1
 let bound = 1.7
 set bound_value = "$&bound"
-save v(vdd) v(xtimer.xring.xs0.x)
 
 * ------------------------------------------------------------------------------
-* Time scale
+* Run to the third tick
 * ------------------------------------------------------------------------------
 
-* The step is held to a twentieth of the time stage 0 takes to charge to
-* 0.1 V, because ngspice can take a handoff in one step and land the latches
-* in another state.
-stop when v(xtimer.xring.xs0.x) > 0.1
-tran 1u $bound_value 0 1u uic
-meas tran scale when v(xtimer.xring.xs0.x)=0.1 rise=1
-let step = scale/20
-let half = vecmax(v(vdd))/2
-set step_value = "$&step"
-set half_value = "$&half"
-destroy all
-delete all
+* tick is full swing at every corner, so its edges are taken at 0.9 V
+set half_value = 0.9
 save v(vdd) i(vsup) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.en3)
 + v(xtimer.en4) v(xtimer.xring.xs0.x)
 + @m.xtimer.xring.xs0.xrail.msky130_fd_pr__pfet_01v8[id]
@@ -47,12 +36,8 @@ save v(vdd) i(vsup) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.e
 + @m.xtimer.xring.xs3.xrail.msky130_fd_pr__pfet_01v8[id]
 + @m.xtimer.xring.xs4.xrail.msky130_fd_pr__pfet_01v8[id]
 
-* ------------------------------------------------------------------------------
-* Run to the third tick
-* ------------------------------------------------------------------------------
-
 stop when v(tick) > $half_value
-tran 1u $bound_value 0 $step_value uic
+tran 10u $bound_value 0 10u uic
 delete all
 stop when v(tick) < $half_value
 resume

@@ -8,13 +8,12 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import noise  # noqa: E402
+import spicerun  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -34,10 +33,6 @@ RECORD_PERIODS  = 1000      # sets the lowest flicker frequency
 WHITE_LOBES     = 20        # white floor read at 20 / Ts
 SOURCE_OHMS     = 1e3
 TRIP_LOAD       = 5e-15     # F, a handoff latch input
-
-# The log lines that make a run worthless
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such (command|vector)"
-                     r"|unable to open|too (few|many) parameters|is not available|failed!|doanalyses:", re.I | re.M)
 
 
 def code_bits(name, value, width):
@@ -115,19 +110,10 @@ def noise_deck(header, netlist, vdd, folder, volts, regeneration):
 
 
 def simulate(lines, deck):
-    deck.write_text("\n".join(lines) + "\n")
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=deck.parent)
-    text = log.read_text()
-    if done.returncode:
-        raise noise.MeasureError(f"ngspice exited with {done.returncode}; see {log}")
-    if failure := FAILURE.search(text):
-        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
-        raise noise.MeasureError(f"ngspice: {line}; see {log}")
-    if "Using SPARSE" not in text or "Using KLU" in text:
-        raise noise.MeasureError(f"ngspice did not use its sparse solver, and .noise is not trusted with KLU; see {log}")
-    return text
+    try:
+        return spicerun.simulate(lines, deck, sparse=True)
+    except spicerun.RunError as error:
+        raise noise.MeasureError(str(error))
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # spicerun.py    Batch ngspice runs for the command benches
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -55,6 +56,9 @@ def printed(text, name):
     if not found:
         raise RunError(f"{name} was not printed")
     try:
-        return float(found[-1])
+        value = float(found[-1])
     except ValueError:
         raise RunError(f"{name} is not a number: {found[-1]!r}")
+    if not math.isfinite(value):
+        raise RunError(f"{name} is not finite: {found[-1]!r}")
+    return value

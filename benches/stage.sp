@@ -26,7 +26,7 @@ cload4 trip4 0 5f
 set num_threads=1
 save v(trip0) v(en0)
 stop when v(trip0) > 0.9
-tran 10u 400m
+tran 10u 400m 0 10u
 meas tran release when v(en0) = 0.9 rise=1
 meas tran tripped when v(trip0) = 0.9 rise=1
 let charge_time_ms = (tripped - release)*1e3

@@ -20,25 +20,10 @@ ctick tick 0 50f
 set num_threads=1
 let bound = 1.2
 set bound_value = "$&bound"
-save v(vdd) v(xtimer.xring.xs0.x)
-
-* ------------------------------------------------------------------------------
-* Time scale
-* ------------------------------------------------------------------------------
-
-* Every handoff is a regenerative jump that ngspice can take in one step and
-* land in another latch state. The step is therefore held to a fraction of
-* the time that stage 0 takes to charge to 0.1 V at this corner, found by a
-* short first run with 1 us steps.
-stop when v(xtimer.xring.xs0.x) > 0.1
-tran 1u $bound_value 0 1u uic
-meas tran scale when v(xtimer.xring.xs0.x)=0.1 rise=1
-let step = scale/20
-let half = vecmax(v(vdd))/2
-set step_value = "$&step"
-set half_value = "$&half"
-destroy all
-delete all
+* tick is full swing at every corner, so its edges are taken at 0.9 V. The
+* 10 us step limit keeps each handoff resolved; the supply ramp has its own
+* breakpoints.
+set half_value = 0.9
 save v(vdd) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.en3)
 + v(xtimer.en4) v(xtimer.xring.xs0.x)
 
@@ -47,7 +32,7 @@ save v(vdd) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.en3)
 * ------------------------------------------------------------------------------
 
 stop when v(tick) > $half_value
-tran 1u $bound_value 0 $step_value uic
+tran 1u $bound_value 0 10u uic
 delete all
 stop when v(tick) < $half_value
 resume

@@ -292,7 +292,7 @@ def search(bench, tc_code):
     control = ["set num_threads=1", f"option temp={SEARCH_TEMP}",
                "save tick done " + " ".join(ENGINE_PINS),
                f"stop when v(done) > {half}",
-               f"tran 10u {bound:.6g}",
+               f"tran 10u {bound:.6g} 0 10u",
                "let last = length(time) - 1",
                f"let rng_code = {rng_sum}",
                f"let fc_code = {fc_sum}",
@@ -327,7 +327,7 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
     text += "ctick tick 0 50f\n"
     control = ["set num_threads=1", f"option temp={temp}", "save tick",
-               f"stop when v(tick) > {half}", f"tran 10u {bound:.6g}"]
+               f"stop when v(tick) > {half}", f"tran 10u {bound:.6g} 0 10u"]
     control += wait_ticks(BOX_PERIODS - 1, half)
     control += ["wrdata ticks.txt v(tick)"]
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"

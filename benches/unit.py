@@ -83,7 +83,7 @@ def time_deck(header, netlist, vdd, tc_level):
             f"rrelease release en {SOURCE_OHMS:g}"] + stage(vdd, "tc", "en") + [
             "", ".control", "set num_threads=1", "save v(trip) v(en)",
             "stop when v(trip) > 0.9",
-            f"tran 100u {STAGE_BOUND:g}",
+            f"tran 10u {STAGE_BOUND:g} 0 10u",
             f"meas tran released when v(en) = {vdd / 2} rise=1",
             f"meas tran tripped when v(trip) = {vdd / 2} rise=1",
             "let stage_time = tripped - released",

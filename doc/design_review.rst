@@ -1,0 +1,144 @@
+===============================
+Wake-up timer design review
+===============================
+
+.. ==============================================================================
+.. design_review.rst    Review findings and the runs that answer them
+.. ==============================================================================
+
+1. Findings
+===========
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. Each finding below gives the failing case, its
+severity, the fix or the reason for none, and the run that covers it. Runs
+named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
+27 C unless stated; whole-corner figures come from CI's ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - R1
+     - A linear 7-bit array (3.4 to 1 usable) cannot cover a charging current
+       that spans about 0.15 to 5 times typical over the corners.
+     - Serious
+     - A coarse range selects 1 to 128 native units (rng, widened to 3 bits,
+       see S2), C0 = 8 Cu. The measured spread is wider than the review's
+       estimate: one 0.42 um native stack at 0.75 V carries 1.8 pA at fs,
+       64 pA at tt and 1.6 nA at sf, and at sf even range 0 is about three
+       times too strong, so the period cannot be trimmed there yet.
+     - ``signoff sim signoff/timer.toml unit`` (I(0), I(Vtrip), stage time at
+       TC 0 and 15) at every corner in CI; the trim bench prints the range and
+       code it lands on at every corner.
+   * - R2
+     - The native at Vgs = 0 sits in subthreshold, so its current may rise
+       with temperature and no TC code flattens the period.
+     - Serious
+     - Measured: it does. At 90 % of the trip point the native branch rises
+       from 312 pA at 0 C to 945 pA at 27 C and 3.6 nA at 70 C, and the PMOS
+       branch from 93 pA to 830 pA and 11.5 nA. Neither branch falls with
+       temperature (``native_falls_with_temperature = 0``,
+       ``pmos_falls_with_temperature = 0``). Attempt (a), the flattest TC
+       code, leaves a stage time that changes 17 to 1 over 0 to 70 C. The
+       trip point now rises with temperature (0.70 V at 0 C, 0.75 V at 70 C),
+       a vss-referred first step towards attempt (b). The drift row stays
+       open.
+     - ``signoff sim signoff/timer.toml unit`` prints each branch at 0, 27 and
+       70 C at 0, 50 and 90 % of the trip point; the trim bench prints the
+       charge time at 0 and 70 C for every TC code.
+   * - R3
+     - Held stages draw charging-path current with no cut in the path.
+     - Serious
+     - A stage rail switched to VDD only while the stage charges, with 1 um
+       switches. The held stages' rail current measured 0.02 fA each.
+     - ``signoff sim signoff/timer.toml current`` prints held_stage0_pa to
+       held_stage4_pa and charging_stage_pa beside core_na.
+   * - R4
+     - Jitter read at one point of the ramp reads about four times low.
+     - Serious
+     - The estimate integrates .noise along the ramp. The review's own
+       formula was found wrong while its tests were written: a charge error
+       dq at node voltage V moves the trip by dq / I(V), not dq / I(Vtrip),
+       so the white part is the integral of S C dV / (2 I^3). For shot noise
+       this equals the electron-counting result q C times the integral of
+       dV / I^2. The 1 nA, 2 pF, 0.8 V case gives 316 ppm as stated; a
+       current falling linearly 3.5 to 1 gives 1.07 times that, not 3.5 times,
+       and the test holds the correct figure.
+     - ``python3 -m pytest tests/test_jitter.py``;
+       ``signoff sim signoff/timer.toml jitter``.
+   * - R5
+     - A ratioed inverter's trip point moves about 0.34 V/V, which alone
+       breaks the supply row.
+     - Serious
+     - The trip point is set by an NMOS input on two NMOS diodes with a
+       mirrored native-reference load. It measured 0.7176, 0.7177 and
+       0.7183 V at 1.71, 1.8 and 1.89 V (0.004 V/V).
+     - ``signoff sim signoff/timer.toml unit`` prints trip_v_1710mv,
+       trip_v_1800mv, trip_v_1890mv; the trim bench prints
+       supply_change_pct at every corner.
+   * - R6
+     - A signed figure under a lone maximum passes when negative.
+     - Serious
+     - Judged figures are magnitudes; signed values print under other names.
+     - ``python3 -m pytest tests/test_measure.py`` (+2 % and -2 % give the
+       same figure, unequal values in both orders, garbled input fails).
+   * - R7
+     - The logic bench leaned on another bench's results.
+     - Serious
+     - Every bench runs its own simulations and reads no other bench's
+       output. The logic bench is not built yet.
+     - Each bench was run alone with ``signoff sim`` in this tree. A run of
+       each bench alone in a fresh clone was not made.
+   * - R8
+     - CI time underestimated.
+     - Serious
+     - One stage for the TC sweep, the engine only in the search, transients
+       ended on events. One whole-circuit period without the engine took
+       about 9 s of CPU at tt with a 10 us step limit; with the engine in
+       d_cosim about 25 s.
+     - CI's ``signoff run`` log gives each bench's time at each corner.
+   * - R9
+     - Run lengths sized at typical end before done at slow corners.
+     - Serious
+     - Transients end on events, bounded by counts sized for the slowest
+       corner; the engine times out each phase at a full count of 255.
+     - The trim bench exits non-zero with a message when done never rises
+       (``tests/test_measure.py`` covers the missing-tick case).
+
+2. Cases from the second review
+===============================
+
+Two further cases were found by reading the plan. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - S1
+     - Drift attempt (b) with a trip point of VDD - abs(Vtp) follows the
+       supply at about 1 V/V, about 40 % of period over the supply range.
+     - Serious
+     - The trip point is vss-referred (NMOS input on NMOS diodes, mirrored
+       NMOS-leakage load). It rises 0.67 mV/C and moves 4 mV/V with supply.
+       Its rise is far too small to offset the currents' rise, so the drift
+       row stays open.
+     - ``signoff sim signoff/timer.toml unit`` (trip_v_0c, trip_v_27c,
+       trip_v_70c and the three supplies).
+   * - S2
+     - Four ranges of 1, 2, 4 and 8 units do not hold the corner spread.
+     - Serious
+     - rng is three bits wide in the ring, timer and engine, 1 to 128 units,
+       with typical at 8 units and the range search starting from the top
+       bit. The measured spread is wider still (R1), so sf stays open.
+     - The trim bench's range and code at every corner in CI.

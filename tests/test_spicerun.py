@@ -1,0 +1,46 @@
+# ==============================================================================
+# test_spicerun.py    Reading figures from ngspice logs
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spicerun  # noqa: E402
+
+LOG = (Path(__file__).resolve().parent / "cases" / "spicerun_unit.log").read_text()
+
+
+def test_known_value():
+    assert spicerun.printed(LOG, "trip_v_1800mv") == pytest.approx(0.71766)
+
+
+def test_last_print_wins():
+    assert spicerun.printed(LOG, "stage_time") == pytest.approx(1.30e-3)
+
+
+def test_negative_value_keeps_sign():
+    assert spicerun.printed(LOG, "i_tc0_27c_0pct") == pytest.approx(-2.3764e-8)
+
+
+def test_name_is_not_a_prefix_match():
+    with pytest.raises(spicerun.RunError):
+        spicerun.printed(LOG, "trip_v_18")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(spicerun.RunError):
+        spicerun.printed(LOG, "trip_v_70c")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(spicerun.RunError):
+        spicerun.printed(LOG, "trip_v_0c")
+
+
+def test_failure_line_is_caught():
+    assert spicerun.FAILURE.search("Error: measure trip_v_0c failed!")
+    assert spicerun.FAILURE.search("doAnalyses: TRAN:  Timestep too small")
+    assert not spicerun.FAILURE.search("doAnalyses: pause requested")

@@ -1,0 +1,73 @@
+# Wake-up timer
+
+An always-on wake-up timer hard macro for SKY130 (sky130A), for the ship and
+sleep modes of a power-management chip. It delivers a 10.00 ms tick from the
+1.8 V always-on rail, from a five-stage leakage-charged ring in the
+multi-stage gate-leakage timer style, and is trimmed in production for period
+and temperature coefficient. Every analog block is a hand-written SPICE
+subcircuit, and the trim engine is SystemVerilog.
+
+## Block diagram
+
+```
+             tc[3:0]  rng[2:0]  fc[6:0]                 (pins, held by fuses)
+                |        |         |
+        +-------v--------v---------v---------------------------+
+        | ring                                                 |
+        |  ring_bias   ring_decode                             |
+        |  stage 0 -> stage 1 -> stage 2 -> stage 3 -> stage 4 |
+        |  native stacks + off-PMOS segments -> node x -> MIM  |
+        |  array -> starved threshold inverter -> boost, trip  |
+        +----+-------------------------------------------+-----+
+     trip[4:0]|                                    en[4:0]|
+        +-----v-------------------------------------------+-----+
+        | handoff: five set-reset latches, empty-ring restart   |
+        +-----^---------------------------------------------+---+
+              | por                                    en4  |
+        +-----+-----+                                 +-----v-----+
+        | startup   |                                 | outbuf    |---> tick
+        +-----------+                                 +-----------+
+
+  trim_engine (sky130_fd_sc_hd): clk_ref 10 kHz, tick -> rng[2:0], fc[6:0], done
+```
+
+One stage charges at a time. Its node rises on the leakage of native
+nfet_03v3_nvt stacks (gate on source) and off pfet_01v8 segments until a
+starved threshold inverter trips, the boost drives the node to the rail, and
+the next stage is released while this one is discharged. The tick rises when
+stage 4 starts charging, so one period is five stage times.
+
+## Results
+
+Figures are from the schematic (no layout exists yet), at the tt corner,
+1.8 V and 27 C unless a cell says otherwise, each from the named run of this
+commit. Rows that are not met are listed in signoff/pending with their cause.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+RESULTS_TABLE
+
+## Commands
+
+The project needs the `signoff` command, ngspice with its XSPICE code models
+and d_cosim, Icarus Verilog with its ngspice VPI module, Python 3 with pytest,
+and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off:
+only a last line of SIGNOFF PASS is signed off.
+
+    make trim     # main job at tt: TC sweep, on-chip search, box, supply sweep
+    make test     # measurement tests, then signoff run signoff/timer.toml
+
+`make trim` prints the TC, range and frequency codes it chose and the trimmed
+tick period. `.ci/run` installs what it can, prints signoff/pending, and runs
+`make test`.
+
+## Layout of the project
+
+| Folder | Holds |
+|---|---|
+| spice/ | ring, handoff, startup, outbuf, timer (top level, instances only) |
+| benches/ | one deck or script a bench of signoff/timer.toml |
+| rtl/ | trim_engine.sv |
+| signoff/ | timer.toml, the locked timer.limits.toml, pending |
+| doc/ | design_review.rst, failures.rst |
+| tests/ | measurement tests, with their inputs in tests/cases/ |
