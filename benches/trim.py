@@ -3,6 +3,7 @@
 # trim.py    Production trim of the timer and its trimmed figures
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -419,9 +420,13 @@ def main():
     print(f"period_error_pct = {measure.period_error_pct(period):.4g}")
 
     codes = {"tc": tc_code, "rng": rng_code, "fc": fc_code}
+    # The period moves several times over 0 to 70 C, so each box run's bound
+    # follows the TC sweep's charge times at the chosen code, log-interpolated.
+    slope = math.log(tc_times[cold][tc_code] / tc_times[hot][tc_code]) / (hot - cold)
     box = {}
     for temp in BOX_TEMPS:
-        box[temp] = trimmed_period(bench, f"box_{temp}c", codes, temp, bench.vdd, period)
+        expected = period * math.exp(slope * (SEARCH_TEMP - temp))
+        box[temp] = trimmed_period(bench, f"box_{temp}c", codes, temp, bench.vdd, expected)
         print(f"box_{temp}c_ms = {box[temp] * 1e3:.6g}")
     print(f"drift_ppm_per_c = {measure.drift_ppm_per_c(box):.5g}")
 
