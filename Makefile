@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/timer.toml
 
-.PHONY: all check-tools trim test measure-tests signoff unit jitter clean
+.PHONY: all check-tools trim test measure-tests signoff unit unit-corners jitter clean
 
 all: test
 
@@ -29,6 +29,12 @@ trim: check-tools
 
 unit: check-tools
 	$(SIGNOFF) sim $(CONFIG) unit --corner tt
+
+# charging-path gating figures at every corner; no row judges them
+unit-corners: check-tools
+	for corner in tt ss_cold ff_hot sf fs; do \
+	  $(SIGNOFF) sim $(CONFIG) unit --corner $$corner || exit 1; \
+	done
 
 jitter: check-tools
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt

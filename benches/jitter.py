@@ -7,7 +7,6 @@
 # fixed node voltages along the ramp, integrated over the time spent at each.
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -130,16 +129,8 @@ def equal_time_points(volts, currents, count):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"jitter: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
-        return 2
-    try:
-        figures = run(folder, header, netlist, vdd)
-    except noise.MeasureError as error:
+        figures = run(*spicerun.environment())
+    except (spicerun.RunError, noise.MeasureError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
     print("# period_ppm and its parts are estimates from .noise and the ramp's slopes")
@@ -149,9 +140,6 @@ def main():
 
 
 def run(folder, header, netlist, vdd):
-    for path in (header, netlist):
-        if not path.is_file():
-            raise noise.MeasureError(f"{path} is missing")
 
     # I(V) and the trip point, from a DC sweep of the held node
     simulate(sweep_deck(header, netlist, vdd, folder), folder / "sweep.sp")

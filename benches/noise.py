@@ -156,7 +156,7 @@ def solve(matrix, vector):
         for row in range(size):
             if row != column:
                 factor = rows[row][column] / rows[column][column]
-                rows[row] = [value - factor * lead for value, lead in zip(rows[row], rows[column])]
+                rows[row] = [value - factor * pivot for value, pivot in zip(rows[row], rows[column])]
     return [rows[index][size] / rows[index][index] for index in range(size)]
 
 

@@ -148,7 +148,7 @@ def one_stage(netlist):
     """Stage 0 of the ring with its shared helpers, as subcircuit trim_stage.
 
     The ring's own body is reused, less the instances on stages 1 to 4, so
-    the bench follows the ring's helper subcircuits as they are.
+    the bench follows the ring's inner subcircuits as they are.
     """
     lines, body, inside = [], [], False
     for line in netlist.read_text().splitlines():

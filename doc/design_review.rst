@@ -9,8 +9,8 @@ Wake-up timer design review
 1. Findings
 ===========
 
-The plan was reviewed before design by reviewers who had only the
-specification and the plan. Each finding below gives the failing case, its
+The architecture was reviewed before design by reviewers who had only the
+specification and the architecture. Each finding below gives the failing case, its
 severity, the fix or the reason for none, and the run that covers it. Runs
 named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
 27 C unless stated; whole-corner figures come from CI's ``signoff run``.
@@ -33,20 +33,21 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        estimate: one 0.42 um native stack at 0.75 V carries 1.8 pA at fs,
        64 pA at tt and 1.6 nA at sf, and at sf even range 0 is about three
        times too strong, so the period cannot be trimmed there yet.
-     - ``signoff sim signoff/timer.toml unit`` (I(0), I(Vtrip), stage time at
-       TC 0 and 15) at every corner in CI; the trim bench prints the range and
-       code it lands on at every corner.
+     - ``make unit-corners`` (I(0), I(Vtrip), stage time at TC 0 and 15 at
+       every corner, recorded in section 3; no row judges these figures, so
+       CI does not run it); the trim bench prints the range and code it lands
+       on at every corner in CI.
    * - R2
      - The native at Vgs = 0 sits in subthreshold, so its current may rise
        with temperature and no TC code flattens the period.
      - Serious
      - Measured: it does. At 90 % of the trip point the native branch rises
-       from 312 pA at 0 C to 945 pA at 27 C and 3.6 nA at 70 C, and the PMOS
-       branch from 93 pA to 830 pA and 11.5 nA. Neither branch falls with
+       from 319 pA at 0 C to 967 pA at 27 C and 3.68 nA at 70 C, and the PMOS
+       branch from 94 pA to 839 pA and 11.6 nA (tt). Neither branch falls with
        temperature (``native_falls_with_temperature = 0``,
        ``pmos_falls_with_temperature = 0``). Attempt (a), the flattest TC
        code, leaves a stage time that changes 17 to 1 over 0 to 70 C. The
-       trip point now rises with temperature (0.70 V at 0 C, 0.75 V at 70 C),
+       trip point now rises with temperature (0.698 V at 0 C, 0.743 V at 70 C),
        a vss-referred first step towards attempt (b). The drift row stays
        open.
      - ``signoff sim signoff/timer.toml unit`` prints each branch at 0, 27 and
@@ -77,10 +78,12 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        breaks the supply row.
      - Serious
      - The trip point is set by an NMOS input on two NMOS diodes with a
-       mirrored native-reference load. It measured 0.7176, 0.7177 and
-       0.7183 V at 1.71, 1.8 and 1.89 V (0.004 V/V).
+       mirrored native-reference load. It measured 0.7125 V at 1.71, 1.8
+       and 1.89 V alike at tt, and moved at most 0.028 V/V at the other
+       corners, against a target of 0.08 V/V.
      - ``signoff sim signoff/timer.toml unit`` prints trip_v_1710mv,
-       trip_v_1800mv, trip_v_1890mv; the trim bench prints
+       trip_v_1800mv, trip_v_1890mv (the 5 mV sweep step resolves no change
+       at tt); the trim bench prints
        supply_change_pct at every corner.
    * - R6
      - A signed figure under a lone maximum passes when negative.
@@ -114,7 +117,7 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
 2. Cases from the second review
 ===============================
 
-Two further cases were found by reading the plan. Both held for the plan.
+Two further cases were found by reading the architecture. Both held for it.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +133,7 @@ Two further cases were found by reading the plan. Both held for the plan.
        supply at about 1 V/V, about 40 % of period over the supply range.
      - Serious
      - The trip point is vss-referred (NMOS input on NMOS diodes, mirrored
-       NMOS-leakage load). It rises 0.67 mV/C and moves 4 mV/V with supply.
+       NMOS-leakage load). It rises about 0.6 mV/C and moves at most 0.028 V/V with supply.
        Its rise is far too small to offset the currents' rise, so the drift
        row stays open.
      - ``signoff sim signoff/timer.toml unit`` (trip_v_0c, trip_v_27c,
@@ -142,3 +145,56 @@ Two further cases were found by reading the plan. Both held for the plan.
        with typical at 8 units and the range search starting from the top
        bit. The measured spread is wider still (R1), so sf stays open.
      - The trim bench's range and code at every corner in CI.
+
+3. Charging-unit runs
+=====================
+
+The table below was recorded from ``make unit-corners`` on the schematic,
+with the trip output stage as committed. Currents are at 27 C (ss_cold and
+ff_hot at their own 27 C sweep point), with stage 0 at range 3 and fc 64; I(0)
+and I(Vtrip) are read at 0 and 90 % of the trip point. The stage times are at
+each corner's own temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point 0 / 27 / 70 C (V)
+     - I(0), TC 0 / 15 (nA)
+     - I(Vtrip), TC 0 / 15 (nA)
+     - Stage time, TC 0 / 15 (ms)
+     - A branch falls with temperature
+   * - tt
+     - 0.698 / 0.713 / 0.743
+     - 23.8 / 27.3
+     - 0.97 / 1.81
+     - 2.12 / 1.34
+     - no
+   * - ss_cold
+     - 0.588 / 0.608 / 0.638
+     - 7.03 / 7.32
+     - 0.29 / 0.38
+     - 27.0 / 25.5
+     - no
+   * - ff_hot
+     - 0.783 / 0.798 / 0.828
+     - 66.3 / 103.8
+     - 3.13 / 10.7
+     - 0.179 / 0.038
+     - no
+   * - sf
+     - 0.808 / 0.823 / 0.853
+     - 124.8 / 125.1
+     - 7.15 / 7.19
+     - 0.304 / 0.305
+     - no
+   * - fs
+     - 0.558 / 0.598 / 0.633
+     - 2.68 / 24.5
+     - 0.105 / 8.73
+     - 16.3 / 0.647
+     - no
+
+At 90 % of the trip point, from 0 to 70 C, the native branch rises 12 times at
+tt (319 pA to 3.68 nA) and the PMOS branch 124 times (94 pA to 11.6 nA). No
+branch falls with temperature at any corner.
