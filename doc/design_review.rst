@@ -105,7 +105,8 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        ended on events. One whole-circuit period without the engine took
        about 9 s of CPU at tt with a 10 us step limit; with the engine in
        d_cosim about 25 s.
-     - CI's ``signoff run`` log gives each bench's time at each corner.
+     - The whole ``signoff run`` took 1908 s (32 min) on 8 cores in CI on a
+       clean clone; the trim bench at tt took about 20 min of it.
    * - R9
      - Run lengths sized at typical end before done at slow corners.
      - Serious

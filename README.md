@@ -39,13 +39,27 @@ stage 4 starts charging, so one period is five stage times.
 
 ## Results
 
-Figures are from the schematic (no layout exists yet), at the tt corner,
-1.8 V and 27 C unless a cell says otherwise, each from the named run of this
-commit. Rows that are not met are listed in signoff/pending with their cause.
+Every figure below is from the schematic (no layout exists yet), from the
+named bench in the CI run of `signoff run signoff/timer.toml` on a clean clone
+(2026-12-22). The trim rows are taken at 27 C and 1.8 V at each process
+corner; the other rows at each corner's own conditions (tt, sf and fs at
+27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and 1.89 V). Rows
+that are not met are listed in signoff/pending with their cause.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-RESULTS_TABLE
+| function_typical | at most 4 % | 0.46 % (rng 3, fc 59, tc 0), tt | trim bench, CI |
+| period_trimmed | at most 4 % | 0.17 to 0.99 % at tt, ss, ff, fs; 24.2 % at sf (not met) | trim bench, CI |
+| core_current | at most 10 nA | 337 nA, tt (not met) | current bench, CI |
+| drift | at most 1500 ppm/C | 34400 to 54200 ppm/C (not met) | trim bench, CI |
+| supply_change | at most 12 % | 0.15 to 2.4 % at tt, ff, sf, fs; 62 % at ss (not met) | trim bench, CI |
+| charge_per_cycle | at least 300 fC | 2456 to 5169 fC | trim bench, CI |
+| array_span | at least 8 | 13.7 to 14.3 | array bench, CI |
+| startup_one_hot | exactly 1 | 1 at tt, ff_hot, sf, fs; no value at ss_cold (not met) | startup bench, CI |
+| startup_first_tick | at most 2 periods | 0.74 to 0.79 at tt, ff_hot, sf, fs; no value at ss_cold (not met) | startup bench, CI |
+| jitter (estimate) | at most 500 ppm | 373 to 379 ppm at tt, ff, sf; 5987 ppm at fs, no figure at ss_cold (not met) | jitter bench, CI |
+| stage_mismatch | reported | sigma/mean 14.6 % over 20 samples, tt | stage bench, CI |
+| model_agreement, logic rows | | not built yet | |
 
 ## Commands
 
