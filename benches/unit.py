@@ -26,6 +26,24 @@ SOURCE_OHMS    = 10e3
 SELECTS        = " ".join(f"selb{index}" for index in range(8))
 
 
+def supply_slope(trips):
+    """Trip-point change per volt between the lowest and highest supply."""
+    if len(trips) < 2:
+        raise spicerun.RunError(f"a supply slope needs two supplies, got {len(trips)}")
+    low, high = min(trips), max(trips)
+    if high == low:
+        raise spicerun.RunError("the supplies repeat")
+    return (trips[high] - trips[low]) / (high - low)
+
+
+def falls(current_cold, current_hot):
+    """1 when a branch carries less at the hot end than at the cold end."""
+    for value in (current_cold, current_hot):
+        if not isinstance(value, (int, float)) or value != value:
+            raise spicerun.RunError(f"a branch current is not a number: {value!r}")
+    return int(current_hot < current_cold)
+
+
 def stage(vdd, tc_net, en_net):
     rng = [(RANGE_CODE >> bit) & 1 for bit in range(3)]
     fc = [(FREQUENCY_CODE >> bit) & 1 for bit in range(7)]
@@ -97,7 +115,7 @@ def run(folder, header, netlist, vdd):
     for supply in SUPPLIES:
         name = f"trip_v_{round(supply * 1000)}mv"
         figures[name] = spicerun.printed(text, name)
-    figures["trip_v_per_v"] = (figures["trip_v_1890mv"] - figures["trip_v_1710mv"]) / (SUPPLIES[-1] - SUPPLIES[0])
+    figures["trip_v_per_v"] = supply_slope({supply: figures[f"trip_v_{round(supply * 1000)}mv"] for supply in SUPPLIES})
 
     for temperature in TEMPERATURES:
         figures[f"trip_v_{temperature}c"] = spicerun.printed(text, f"trip_v_{temperature}c")
@@ -114,8 +132,8 @@ def run(folder, header, netlist, vdd):
 
     # a branch falls with temperature if its half-ramp current is lower at 70 C
     for branch in ("native", "pmos"):
-        figures[f"{branch}_falls_with_temperature"] = int(
-            figures[f"{branch}_pa_70c_50pct"] < figures[f"{branch}_pa_0c_50pct"])
+        figures[f"{branch}_falls_with_temperature"] = falls(
+            figures[f"{branch}_pa_0c_50pct"], figures[f"{branch}_pa_70c_50pct"])
 
     for tc, level in (("tc0", 0), ("tc15", vdd)):
         text = spicerun.simulate(time_deck(header, netlist, vdd, level), folder / f"unit_time_{tc}.sp")
