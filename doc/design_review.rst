@@ -32,7 +32,10 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        see S2), C0 = 8 Cu. The measured spread is wider than the review's
        estimate: one 0.42 um native stack at 0.75 V carries 1.8 pA at fs,
        64 pA at tt and 1.6 nA at sf, and at sf even range 0 is about three
-       times too strong, so the period cannot be trimmed there yet.
+       times too strong, so the period cannot be trimmed there yet. The PMOS
+       TC segments hang on the stage rail and are not scaled with the range,
+       so the ratio the TC sweep picks at range 3 changes when the search
+       moves the range.
      - ``make unit-corners`` (I(0), I(Vtrip), stage time at TC 0 and 15 at
        every corner, recorded in section 3; no row judges these figures, so
        CI does not run it); the trim bench prints the range and code it lands

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Five 0.9 um units in series, gates on the stack's source. 0.9 um is the
 * longest binned length. Width sets the range weight: narrow natives are far
-* from linear in width (0.42 um carries a fifth of what 0.6 um does), so each
+* from linear in width (a 0.42 um stack carries a ninth of a 0.6 um one), so each
 * range's width was read off a DC sweep at 0.75 V, tt, for steps of 2.
 
 .subckt ring_native top x vss w=0.42
