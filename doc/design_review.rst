@@ -141,8 +141,9 @@ Two further cases were found by reading the architecture. Both held for it.
        NMOS-leakage load). It rises about 0.6 mV/C and moves at most 0.028 V/V with supply.
        Its rise is far too small to offset the currents' rise, so the drift
        row stays open.
-     - ``signoff sim signoff/timer.toml unit`` (trip_v_0c, trip_v_27c,
-       trip_v_70c and the three supplies).
+     - The project's row trip_supply_slope (unit bench, at most 0.08 V/V in
+       magnitude at every corner, -0.028 V/V at worst); trip_v_0c,
+       trip_v_27c and trip_v_70c print beside it.
    * - S2
      - Four ranges of 1, 2, 4 and 8 units do not hold the corner spread.
      - Serious

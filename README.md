@@ -58,6 +58,7 @@ that are not met are listed in signoff/pending with their cause.
 | startup_one_hot | exactly 1 | 1 at tt, ff_hot, sf, fs; no value at ss_cold (not met) | startup bench, CI |
 | startup_first_tick | at most 2 periods | 0.74 to 0.79 at tt, ff_hot, sf, fs; no value at ss_cold (not met) | startup bench, CI |
 | jitter (estimate) | at most 500 ppm | 373 to 379 ppm at tt, ff, sf; 5987 ppm at fs, no figure at ss_cold (not met) | jitter bench, CI |
+| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench, signoff sim at each corner |
 | stage_mismatch | reported | sigma/mean 14.6 % over 20 samples, tt | stage bench, CI |
 | model_agreement, logic rows | | not built yet | |
 
