@@ -73,7 +73,9 @@ only a last line of SIGNOFF PASS is signed off.
     make test     # measurement tests, then signoff run signoff/timer.toml
 
 `make trim` prints the TC, range and frequency codes it chose and the trimmed
-tick period. `.ci/run` installs what it can, prints signoff/pending, and runs
+tick period; it takes about 26 minutes at tt, most of it the on-chip search
+with the engine in d_cosim. `make unit-corners` prints the charging-path
+figures at every corner. `.ci/run` installs what it can, prints signoff/pending, and runs
 `make test`.
 
 ## Layout of the project
