@@ -108,7 +108,7 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        ended on events. One whole-circuit period without the engine took
        about 9 s of CPU at tt with a 10 us step limit; with the engine in
        d_cosim about 25 s.
-     - The whole ``signoff run`` took 1908 s (32 min) on 8 cores in CI on a
+     - The whole ``signoff run`` took 1878 to 1908 s (32 min) on 8 cores in CI on a
        clean clone, set by the trim bench, which took 949 s (sf) to 1907 s (fs)
        a corner, of which the search took 754 to 1674 s.
    * - R9
