@@ -106,7 +106,8 @@ xdis x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * starved threshold inverter
 * The load mirrors the shared native reference, and the input device sits on
 * two NMOS diodes. Both sides are NMOS subthreshold currents, so the trip
-* point (0.72 V at tt) tracks process and barely moves with supply.
+* point (0.71 V at tt, 27 C, unit bench) tracks process and moves at most
+* 0.028 V/V with supply.
 xload  o1   bias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xin    o1   x    deg  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdeg   deg  deg  deg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -126,7 +127,9 @@ xbo  x   o1  bst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 
 * trip output
 * o1 bottoms out near 0.73 V on the diode stack, so the first inverter is
-* skewed to switch near 1.1 V, and two more give a clean edge to the latch.
+* skewed (strong PMOS, 2 um NMOS) to read that floor as low, and two more give
+* a clean edge to the latch. This stage crowbars up to 5 uA while o1 slews
+* slowly near the trip, the cause of the open core-current row.
 xop trip_a o1     vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
 xon trip_a o1     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp trip_b trip_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
