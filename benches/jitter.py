@@ -25,8 +25,11 @@ FREQUENCY_CODE  = 64
 SWEEP_STEP      = 5e-3      # V, node sweep for I(V) and the trip point
 NOISE_POINTS    = 16        # node voltages with .noise, equal in stage time
 CAP_FREQUENCY   = 1e6       # Hz, above the inverter's gain, below the array's RC
-PATH_SWEEP      = (0.01, 1e6)
-INVERTER_SWEEP  = (0.01, 1e8)
+
+# The sweeps start low enough for a stage time of 20 s over RECORD_PERIODS
+# periods. The stage time at the bench's fixed codes reaches 0.4 s at ss_cold.
+PATH_SWEEP      = (1e-5, 1e6)
+INVERTER_SWEEP  = (1e-5, 1e8)
 PER_DECADE      = 10
 RECORD_PERIODS  = 1000      # sets the lowest flicker frequency
 WHITE_LOBES     = 20        # white floor read at 20 / Ts
