@@ -16,13 +16,17 @@ xtimer vdd 0 code_low code_low code_low code_high code_high code_high code_low
 + code_low code_low code_low code_low code_low code_low code_high tick timer
 ctick tick 0 50f
 
+* Gear with trtol 1, because with the defaults a single step of a few us at
+* ss_cold took a whole handoff and left the token in the wrong latch, or a
+* latch balanced at mid level.
+.option method=gear trtol=1
+
 .control
 set num_threads=1
 let bound = 1.2
 set bound_value = "$&bound"
 * tick is full swing at every corner, so its edges are taken at 0.9 V. The
-* 10 us step limit keeps each handoff resolved; the supply ramp has its own
-* breakpoints.
+* supply ramp has its own breakpoints.
 set half_value = 0.9
 save v(vdd) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.en3)
 + v(xtimer.en4) v(xtimer.xring.xs0.x)
