@@ -100,6 +100,25 @@ while index < 9
   let index = index + 1
 end
 
-print charging_stages first_tick_periods handoff_skips
+* ------------------------------------------------------------------------------
+* Enable rises up to the second tick
+* ------------------------------------------------------------------------------
+
+* Each enable rises exactly twice, the first at power-on. A stage passed over
+* in order sends the token round again, which the samples above miss and
+* which makes the period look long, so the run fails on any other count.
+let enable_rises = 0
+foreach stage 0 1 2 3 4
+  let level = v(xtimer.en$stage) gt half
+  let last = length(level) - 1
+  let before = length(level) - 2
+  let edge = level[1,$&last] gt level[0,$&before]
+  let enable_rises = enable_rises + mean(edge)*length(edge)
+end
+
+print charging_stages first_tick_periods handoff_skips enable_rises
+if enable_rises <> 10 or handoff_skips > 0
+  echo Error: the token left its order before the second tick
+end
 .endc
 .end
