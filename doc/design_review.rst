@@ -99,8 +99,12 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
      - Serious
      - Every bench runs its own simulations and reads no other bench's
        output. The logic bench is not built yet.
-     - Each bench was run alone with ``signoff sim`` in this tree. A run of
-       each bench alone in a fresh clone was not made.
+     - Each of the seven benches was run alone at tt with
+       ``signoff sim -j 1 signoff/timer.toml BENCH --corner tt``, each in a
+       fresh clone of its own, at the commit that added the start-up
+       bench's rise count. Every one printed its figures (trim 0.46 %,
+       current 337 nA, startup 0.76 periods, jitter 377 ppm, array 14.0,
+       stage 14.6 %, unit 0 V/V). trim took 1366 s, the others 3 to 49 s.
    * - R8
      - CI time underestimated.
      - Serious
@@ -110,7 +114,11 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        d_cosim about 25 s.
      - The whole ``signoff run`` took 1878 to 1908 s (32 min) on 8 cores in CI on a
        clean clone, set by the trim bench, which took 949 s (sf) to 1907 s (fs)
-       a corner, of which the search took 754 to 1674 s.
+       a corner, of which the search took 754 to 1674 s. Each other bench at
+       its slowest corner, timed with ``signoff sim -j 1`` one corner at a
+       time: stage 195 s and startup 143 s (ss_cold, the latter with gear
+       at trtol 1), unit 36 s (tt), current 21 s (tt, its only corner),
+       jitter 11 s (fs), array 2.3 s (fs).
    * - R9
      - Run lengths sized at typical end before done at slow corners.
      - Serious

@@ -55,9 +55,9 @@ that are not met are listed in signoff/pending with their cause.
 | supply_change | at most 12 % | 0.15 to 2.4 % at tt, ff, sf, fs; 62 % at ss (not met) | trim bench, CI |
 | charge_per_cycle | at least 300 fC | 2456 to 5169 fC | trim bench, CI |
 | array_span | at least 8 | 13.7 to 14.3 | array bench, CI |
-| startup_one_hot | exactly 1 | 1 at tt, ff_hot, sf, fs; no value at ss_cold (not met) | startup bench, CI |
-| startup_first_tick | at most 2 periods | 0.74 to 0.79 at tt, ff_hot, sf, fs; no value at ss_cold (not met) | startup bench, CI |
-| jitter (estimate) | at most 500 ppm | 373 to 379 ppm at tt, ff, sf; 5987 ppm at fs, no figure at ss_cold (not met) | jitter bench, CI |
+| startup_one_hot | exactly 1 | 1 at every corner | startup bench, signoff sim at each corner |
+| startup_first_tick | at most 2 periods | 0.69 to 0.79 at tt, ss_cold, sf, fs; 1.30 at ff_hot | startup bench, signoff sim at each corner |
+| jitter (estimate) | at most 500 ppm | 373 to 379 ppm at tt, ff, sf; 697 ppm at ss_cold, 5987 ppm at fs (not met) | jitter bench, CI; ss_cold from signoff sim |
 | trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench, signoff sim at each corner |
 | stage_mismatch | reported | sigma/mean 14.6 % over 20 samples, tt | stage bench, CI |
 | model_agreement, logic rows | | not built yet | |
