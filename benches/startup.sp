@@ -104,9 +104,10 @@ end
 * Enable rises up to the second tick
 * ------------------------------------------------------------------------------
 
-* Each enable rises exactly twice, the first at power-on. A stage passed over
-* in order sends the token round again, which the samples above miss and
-* which makes the period look long, so the run fails on any other count.
+* Each enable rises exactly twice before the second tick, en0 first at
+* power-on. A stage that is passed over sends the token round again, which
+* the samples above miss and which makes the period look long, so the run
+* fails on any other count.
 let enable_rises = 0
 foreach stage 0 1 2 3 4
   let level = v(xtimer.en$stage) gt half
