@@ -112,13 +112,14 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        ended on events. One whole-circuit period without the engine took
        about 9 s of CPU at tt with a 10 us step limit; with the engine in
        d_cosim about 25 s.
-     - The whole ``signoff run`` took 1878 to 1908 s (32 min) on 8 cores in CI on a
-       clean clone, set by the trim bench, which took 949 s (sf) to 1907 s (fs)
-       a corner, of which the search took 754 to 1674 s. Each other bench at
-       its slowest corner, timed with ``signoff sim -j 1`` one corner at a
-       time: stage 195 s and startup 143 s (ss_cold, the latter with gear
-       at trtol 1), unit 36 s (tt), current 21 s (tt, its only corner),
-       jitter 11 s (fs), array 2.3 s (fs).
+     - The spec check of ``signoff run`` took 1588 s (26.5 min) on 8 cores
+       in the final CI run on a clean clone (2026-12-23), and the whole of
+       ``.ci/run`` about 31 min. It is set by the trim bench, which took
+       816 s (sf) to 1588 s (fs) a corner. Each other bench at its slowest
+       corner, timed with ``signoff sim -j 1`` one corner at a time:
+       startup 143 s (ss_cold, with gear at trtol 1), stage 49 s (tt, the
+       only corner of its mismatch row), unit 36 s (tt), current 21 s (tt,
+       its only corner), jitter 11 s (fs), array 2.3 s (fs).
    * - R9
      - Run lengths sized at typical end before done at slow corners.
      - Serious

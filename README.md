@@ -41,7 +41,7 @@ stage 4 starts charging, so one period is five stage times.
 
 Every figure below is from the schematic (no layout exists yet), from the
 named bench in the CI run of `signoff run signoff/timer.toml` on a clean clone
-(2026-12-22). The trim rows are taken at 27 C and 1.8 V at each process
+(2026-12-23). The trim rows are taken at 27 C and 1.8 V at each process
 corner; the other rows at each corner's own conditions (tt, sf and fs at
 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and 1.89 V). Rows
 that are not met are listed in signoff/pending with their cause.
@@ -55,10 +55,10 @@ that are not met are listed in signoff/pending with their cause.
 | supply_change | at most 12 % | 0.15 to 2.4 % at tt, ff, sf, fs; 62 % at ss (not met) | trim bench, CI |
 | charge_per_cycle | at least 300 fC | 2456 to 5169 fC | trim bench, CI |
 | array_span | at least 8 | 13.7 to 14.3 | array bench, CI |
-| startup_one_hot | exactly 1 | 1 at every corner | startup bench, signoff sim at each corner |
-| startup_first_tick | at most 2 periods | 0.69 to 0.79 at tt, ss_cold, sf, fs; 1.30 at ff_hot | startup bench, signoff sim at each corner |
-| jitter (estimate) | at most 500 ppm | 373 to 379 ppm at tt, ff, sf; 697 ppm at ss_cold, 5987 ppm at fs (not met) | jitter bench, CI; ss_cold from signoff sim |
-| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench, signoff sim at each corner |
+| startup_one_hot | exactly 1 | 1 at every corner | startup bench, CI |
+| startup_first_tick | at most 2 periods | 0.69 to 0.79 at tt, ss_cold, sf, fs; 1.30 at ff_hot | startup bench, CI |
+| jitter (estimate) | at most 500 ppm | 373 to 379 ppm at tt, ff_hot, sf; 697 ppm at ss_cold, 5987 ppm at fs (not met) | jitter bench, CI |
+| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench, CI |
 | stage_mismatch | reported | sigma/mean 14.6 % over 20 samples, tt | stage bench, CI |
 | model_agreement, logic rows | | not built yet | |
 
@@ -73,7 +73,7 @@ only a last line of SIGNOFF PASS is signed off.
     make test     # measurement tests, then signoff run signoff/timer.toml
 
 `make trim` prints the TC, range and frequency codes it chose and the trimmed
-tick period; it takes about 26 minutes at tt, most of it the on-chip search
+tick period; it takes 22 to 26 minutes at tt, most of it the on-chip search
 with the engine in d_cosim. `make unit-corners` prints the charging-path
 figures at every corner. `.ci/run` installs what it can, prints signoff/pending, and runs
 `make test`.
