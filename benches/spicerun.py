@@ -43,11 +43,16 @@ def simulate(lines, deck, sparse=False):
     if done.returncode:
         raise RunError(f"ngspice exited with {done.returncode}; see {log}")
     if failure := FAILURE.search(text):
-        line = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
-        raise RunError(f"ngspice: {line}; see {log}")
+        raise RunError(f"ngspice: {failure_line(text, failure)}; see {log}")
     if sparse and ("Using SPARSE" not in text or "Using KLU" in text):
         raise RunError(f"ngspice did not use its sparse solver, and .noise is not trusted with KLU; see {log}")
     return text
+
+
+def failure_line(text, failure):
+    """The whole log line of a FAILURE match, which can begin on a blank line above it."""
+    start = failure.start() + len(failure[0]) - len(failure[0].lstrip())
+    return text[text.rfind("\n", 0, start) + 1:].split("\n", 1)[0].strip()
 
 
 def printed(text, name):

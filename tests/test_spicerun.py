@@ -44,3 +44,9 @@ def test_failure_line_is_caught():
     assert spicerun.FAILURE.search("Error: measure trip_v_0c failed!")
     assert spicerun.FAILURE.search("doAnalyses: TRAN:  Timestep too small")
     assert not spicerun.FAILURE.search("doAnalyses: pause requested")
+
+
+def test_failure_line_after_blank_line():
+    text = "tick1 = 4e-3\n\n \nError: measure  tick2  when(WHEN) : out of interval\n"
+    failure = spicerun.FAILURE.search(text)
+    assert spicerun.failure_line(text, failure) == "Error: measure  tick2  when(WHEN) : out of interval"

@@ -35,8 +35,9 @@ def run(case, folder):
     """The start-up bench's own control section, run on the stand-in enables."""
     bench = (ROOT / "benches" / "startup.sp").read_text()
     control = re.search(r"^\.control$.*?^\.endc$", bench, re.S | re.M)[0]
-    enables = [line for line in sources(case) if not line.startswith("vtick")]
-    tick = [line for line in sources(case) if line.startswith("vtick")]
+    lines = sources(case)
+    enables = [line for line in lines if not line.startswith("vtick")]
+    tick = [line for line in lines if line.startswith("vtick")]
     deck = ["Start-up measurements on stand-in enables",
             ".subckt stub_stage", "rnode x 0 1k", ".ends stub_stage",
             ".subckt stub_ring", "xs0 stub_stage", ".ends stub_ring",
@@ -81,5 +82,5 @@ def test_no_stage_before_two(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_missing_second_tick_fails(tmp_path):
-    with pytest.raises(spicerun.RunError):
+    with pytest.raises(spicerun.RunError, match="tick2"):
         run("startup_one_tick.txt", tmp_path)
