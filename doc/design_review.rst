@@ -104,7 +104,7 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        fresh clone of its own, at the commit that added the start-up
        bench's rise count. Every one printed its figures (trim 0.46 %,
        current 337 nA, startup 0.76 periods, jitter 377 ppm, array 14.0,
-       stage 14.6 %, unit 0 V/V). trim took 1366 s, the others 3 to 49 s.
+       stage 14.6 %, unit 0 V/V). trim took 1366 s, the others 3 to 48 s.
    * - R8
      - CI time underestimated.
      - Serious
