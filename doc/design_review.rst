@@ -112,10 +112,11 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
        ended on events. One whole-circuit period without the engine took
        about 9 s of CPU at tt with a 10 us step limit; with the engine in
        d_cosim about 25 s.
-     - The spec check of ``signoff run`` took 1588 s (26.5 min) on 8 cores
-       in the final CI run on a clean clone (2026-12-23), and the whole of
-       ``.ci/run`` about 31 min. It is set by the trim bench, which took
-       816 s (sf) to 1588 s (fs) a corner. Each other bench at its slowest
+     - The spec check of ``signoff run`` took 1405 and 1588 s (23 and
+       26.5 min) on 8 cores in two CI runs on clean clones (2026-12-23),
+       and the whole of ``.ci/run`` 30 and 31 min. It is set by the trim
+       bench, which took 816 s (sf) to 1588 s (fs) a corner in the slower
+       run. Each other bench at its slowest
        corner, timed with ``signoff sim -j 1`` one corner at a time:
        startup 143 s (ss_cold, with gear at trtol 1), stage 49 s (tt, the
        only corner of its mismatch row), unit 36 s (tt), current 21 s (tt,
