@@ -105,13 +105,14 @@ xdis x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 
 * starved threshold inverter
 * The load mirrors the shared native reference, and the input device sits on
-* two NMOS diodes. Both sides are NMOS subthreshold currents, so the trip
-* point (0.71 V at tt, 27 C, unit bench) tracks process and moves at most
-* 0.028 V/V with supply.
+* one NMOS diode. Both sides are NMOS subthreshold currents, so the trip point
+* tracks process (0.35 V at tt, 0.26 to 0.45 V over the corners at 27 C, box
+* bench). One diode instead of two lowers the trip point, so the native's
+* source is lifted less and its current rises less with temperature.
 xload  o1   bias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xin    o1   x    deg  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdeg   deg  deg  deg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdeg2  deg2 deg2 vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 2.2 um: two drops make 0.35 V at the mirrored current
+xin    o1   x    deg  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xdeg   deg  deg  vss  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
 
 * inverter reset while held
 * The pA load alone would take milliseconds to pull o1 back up. The reset
