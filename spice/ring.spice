@@ -122,20 +122,43 @@ xrst1  rst  en   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xrst2  o1   x    rst  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * boost, off while the stage is held
-xbe  bst enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbo  x   o1  bst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbe  bst enb    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbo  x   trip_b bst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * trip output
-* o1 bottoms out near 0.73 V on the diode stack, so the first inverter is
-* skewed (strong PMOS, 2 um NMOS) to read that floor as low, and two more give
-* a clean edge to the latch. This stage crowbars up to 5 uA while o1 slews
-* slowly near the trip, the cause of the open core-current row.
-xop trip_a o1     vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
-xon trip_a o1     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbp trip_b trip_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbn trip_b trip_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp trip   trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdn trip   trip_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* o1 slews for hundreds of us near the trip, so every gate after it is
+* either starved from the shared bias or closed in the loop through the
+* boost. trip_b turns the boost on, which lifts x and drops o1, and the
+* node's own capacitance paces that loop over about a microsecond. A loop
+* closed within the chain alone snaps inside one time step and can leave the
+* latches in a wrong state. While the stage is held, trip_a, trip_b and trip
+* are cleared in turn once the reset has raised o1.
+
+* sink, a 1:1 copy of the load's bias
+xsbp nbias  bias   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbn nbias  nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsk  trip_a nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* first gate, sized as the bias diode so that it fires near o1 = bias
+xop  trip_a o1     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* clear while held
+xon  trip_a o1     clr  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoe  clr    enb    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* second gate, pulled up by the bias
+xbs  trip_b bias   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn  trip_b trip_a vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* return of trip_b while held
+xbr1 rtn    en     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbr2 trip_b trip_a rtn  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output, held low by a copy of the bias while charging
+xdp  trip   trip_b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xds  trip   nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdn  trip   trip_b dclr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xde  dclr   enb    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cwx  x    vss 10f
