@@ -68,8 +68,8 @@ def circuit(header, netlist, vdd):
               f"ctrip trip 0 {TRIP_LOAD:g}",
               "",
               "* node forced through a sense source, current out as 1 V/A",
-              "vsense xstage.x bias 0",
-              "vbias  bias 0 dc 0 ac 1",
+              "vsense xstage.x force 0",
+              "vforce force 0 dc 0 ac 1",
               "hsense sense 0 vsense 1"]
     return lines
 
@@ -77,7 +77,7 @@ def circuit(header, netlist, vdd):
 def sweep_deck(header, netlist, vdd, folder):
     control = [".control",
                "set num_threads=1",
-               f"dc vbias 0 {vdd} {SWEEP_STEP:g}",
+               f"dc vforce 0 {vdd} {SWEEP_STEP:g}",
                f"wrdata {folder / 'sweep.dat'} i(vsense) v(trip)",
                ".endc"]
     return ["jitter: charging current and trip point of one stage"] + circuit(header, netlist, vdd) + [""] + control + [".end"]
@@ -88,23 +88,23 @@ def noise_deck(header, netlist, vdd, folder, volts, regeneration):
     for index, volt in enumerate(volts):
         control += ["",
                     f"* point {index}",
-                    f"alter vbias dc={volt:.6g}",
+                    f"alter vforce dc={volt:.6g}",
                     "op",
                     f"let current_{index:02d} = i(vsense)",
                     f"print current_{index:02d}",
                     f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
                     f"let cap_{index:02d} = -imag(i(vsense)) / (2 * pi * {CAP_FREQUENCY:g})",
                     f"print cap_{index:02d}",
-                    f"noise v(sense) vbias dec {PER_DECADE} {PATH_SWEEP[0]:g} {PATH_SWEEP[1]:g}",
+                    f"noise v(sense) vforce dec {PER_DECADE} {PATH_SWEEP[0]:g} {PATH_SWEEP[1]:g}",
                     f"setplot noise{2 * index + 1}",
                     f"wrdata {folder / f'path_{index:02d}.dat'} onoise_spectrum"]
     control += ["",
                 "* threshold inverter where regeneration sets in",
-                f"alter vbias dc={regeneration:.6g}",
+                f"alter vforce dc={regeneration:.6g}",
                 "op",
                 "let inverter_bias = v(xstage.o1)",
                 "print inverter_bias",
-                f"noise v(xstage.o1) vbias dec {PER_DECADE} {INVERTER_SWEEP[0]:g} {INVERTER_SWEEP[1]:g}",
+                f"noise v(xstage.o1) vforce dec {PER_DECADE} {INVERTER_SWEEP[0]:g} {INVERTER_SWEEP[1]:g}",
                 f"setplot noise{2 * len(volts) + 1}",
                 f"wrdata {folder / 'inverter.dat'} onoise_spectrum inoise_spectrum",
                 ".endc"]
