@@ -87,6 +87,27 @@ def period_after_done(times, tick, done, level):
     return done_edges[0], ticks[1] - ticks[0]
 
 
+def handoffs(times, enables, start, stop, level):
+    """Rises of each enable within [start, stop)."""
+    start, stop = number(start, "the period start"), number(stop, "the period end")
+    if stop <= start:
+        raise MeasureError(f"the period ends at {stop} s, before its start at {start} s")
+    if not enables:
+        raise MeasureError("no enables given")
+    if times[0] > start or times[-1] < stop:
+        raise MeasureError(f"the data cover {times[0]} to {times[-1]} s, "
+                           f"not the period {start} to {stop} s")
+    return [sum(1 for edge in rising_edges(times, enable, level) if start <= edge < stop)
+            for enable in enables]
+
+
+def check_handoffs(counts, what):
+    """A period of the ring holds exactly one rise of every enable."""
+    if not counts or any(count != 1 for count in counts):
+        raise MeasureError(f"{what}: enable rises {counts}, one each expected")
+    return counts
+
+
 def period_signed_pct(period, target=TARGET_PERIOD_S):
     period = positive(period, "the period")
     return 100.0 * (period - target) / target

@@ -77,6 +77,63 @@ def test_empty_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Handoffs within a period
+# ------------------------------------------------------------------------------
+
+def ring_enables(rises, stop=10.0):
+    """Enables on a 0.5 s grid, each crossing 0.9 V 0.25 s before a listed rise."""
+    times = [0.5 * step for step in range(int(stop / 0.5) + 1)]
+    waves = []
+    for edges in rises:
+        waves.append([1.8 if any(edge <= time < edge + 0.5 for edge in edges) else 0.0
+                      for time in times])
+    return times, waves
+
+
+def test_handoffs_known_answer():
+    times, enables = ring_enables([[1.0, 6.0], [2.0, 7.0], [3.0, 8.0], [4.0, 9.0], [5.0]])
+    counts = measure.handoffs(times, enables, 4.5, 9.5, 0.9)
+    assert counts == [1, 1, 1, 1, 1]
+    assert measure.check_handoffs(counts, "box") == [1, 1, 1, 1, 1]
+    assert measure.handoffs(times, enables, 0.0, 9.8, 0.9) == [2, 2, 2, 2, 1]
+
+
+def test_handoffs_count_the_start_not_the_end():
+    times, enables = ring_enables([[2.0, 7.0]])
+    assert measure.handoffs(times, enables, 1.75, 6.75, 0.9) == [1]
+    assert measure.handoffs(times, enables, 2.25, 7.25, 0.9) == [1]
+
+
+def test_lap_fails():
+    times, enables = ring_enables([[1.0, 4.0, 9.0], [2.0], [3.0], [], [5.0]])
+    counts = measure.handoffs(times, enables, 0.5, 9.8, 0.9)
+    assert counts == [3, 1, 1, 0, 1]
+    with pytest.raises(measure.MeasureError, match=r"supply_1v89: enable rises \[3, 1, 1, 0, 1\]"):
+        measure.check_handoffs(counts, "supply_1v89")
+
+
+def test_skipped_stage_fails():
+    with pytest.raises(measure.MeasureError, match="one each"):
+        measure.check_handoffs([1, 1, 0, 1, 1], "search")
+    with pytest.raises(measure.MeasureError, match="one each"):
+        measure.check_handoffs([1, 1, 2, 1, 1], "search")
+
+
+def test_handoffs_missing_input_fails():
+    times, enables = ring_enables([[1.0], [2.0]])
+    with pytest.raises(measure.MeasureError, match="one each"):
+        measure.check_handoffs([], "box_0c")
+    with pytest.raises(measure.MeasureError, match="no enables"):
+        measure.handoffs(times, [], 0.5, 4.0, 0.9)
+    with pytest.raises(measure.MeasureError, match="not the period"):
+        measure.handoffs(times, enables, 0.5, 12.0, 0.9)
+    with pytest.raises(measure.MeasureError, match="before its start"):
+        measure.handoffs(times, enables, 4.0, 0.5, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.handoffs(times, enables, math.nan, 4.0, 0.9)
+
+
+# ------------------------------------------------------------------------------
 # Period error
 # ------------------------------------------------------------------------------
 
