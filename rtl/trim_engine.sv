@@ -30,6 +30,23 @@ module trim_engine (
     typedef enum logic [2:0] {IDLE, ARM, SETTLE, COUNT, FINISHED} state_t;
 
     // -------------------------------------------------------------------------
+    // Tick capture
+    // -------------------------------------------------------------------------
+    // The tick is high for one stage time only, which at the strong ranges is
+    // shorter than a reference cycle. Its rising edge therefore toggles a flop
+    // clocked by the tick itself, and the reference domain watches that flop
+    // for a change instead of sampling the tick's level.
+
+    logic tick_toggle;
+
+    always_ff @(posedge tick or negedge rst_n) begin
+        if (!rst_n)
+            tick_toggle <= 1'b0;
+        else
+            tick_toggle <= ~tick_toggle;
+    end
+
+    // -------------------------------------------------------------------------
     // Input synchronisers
     // -------------------------------------------------------------------------
 
@@ -43,12 +60,12 @@ module trim_engine (
             tick_sync  <= '0;
             start_sync <= '0;
         end else begin
-            tick_sync  <= {tick_sync[1:0], tick};
+            tick_sync  <= {tick_sync[1:0], tick_toggle};
             start_sync <= {start_sync[1:0], start};
         end
     end
 
-    assign tick_rise  = tick_sync[1] & ~tick_sync[2];
+    assign tick_rise  = tick_sync[1] ^ tick_sync[2];
     assign start_rise = start_sync[1] & ~start_sync[2];
 
     // -------------------------------------------------------------------------
