@@ -3,20 +3,43 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Native charging stack
+* Native charging stacks
 * ------------------------------------------------------------------------------
-* Five 0.9 um units in series, gates on the stack's source. 0.9 um is the
-* longest binned length. Width sets the range weight: narrow natives are far
-* from linear in width (a 0.42 um stack carries a ninth of a 0.6 um one), so each
-* range's width was read off a DC sweep at 0.75 V, tt, for steps of 2.
+* Five 0.9 um units in series, gates on the stack's lower end. 0.9 um is the
+* longest binned length, so a longer channel chains segments on one gate net.
+* Narrow natives are far from linear in width, and their spread over the
+* process corners grows as they narrow (0.42 um carries 890 times more at sf
+* than at fs), so the weak ranges use longer stacks of 0.5 um and wider.
 
-.subckt ring_native top x vss w=0.42
-xn1 top x  s1 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-xn2 s1  x  s2 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-xn3 s2  x  s3 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-xn4 s3  x  s4 vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-xn5 s4  x  x  vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.subckt ring_native_segment top bottom gate vss w=0.5
+xn1 top gate s1     vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn2 s1  gate s2     vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn3 s2  gate s3     vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn4 s3  gate s4     vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xn5 s4  gate bottom vss sky130_fd_pr__nfet_03v3_nvt w={w} l=0.9 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends ring_native_segment
+
+* 4.5 um
+.subckt ring_native top x vss w=0.59
+xa top x x vss ring_native_segment w={w}
 .ends ring_native
+
+* 13.5 um
+.subckt ring_native_long top x vss w=0.59
+xa top m1 x vss ring_native_segment w={w}
+xb m1  m2 x vss ring_native_segment w={w}
+xc m2  x  x vss ring_native_segment w={w}
+.ends ring_native_long
+
+* 27 um
+.subckt ring_native_longest top x vss w=0.5
+xa top m1 x vss ring_native_segment w={w}
+xb m1  m2 x vss ring_native_segment w={w}
+xc m2  m3 x vss ring_native_segment w={w}
+xd m3  m4 x vss ring_native_segment w={w}
+xe m4  m5 x vss ring_native_segment w={w}
+xf m5  x  x vss ring_native_segment w={w}
+.ends ring_native_longest
 
 * ------------------------------------------------------------------------------
 * One stage
@@ -46,19 +69,22 @@ xr5 top5 selb5 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xr6 top6 selb6 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr7 top7 selb7 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* native stacks, 1 to 128 units
-xg0 top0 x vss ring_native w=0.42
-xg1 top1 x vss ring_native w=0.46
-xg2 top2 x vss ring_native w=0.51
-xg3 top3 x vss ring_native w=0.59
-xg4 top4 x vss ring_native w=0.72
-xg5 top5 x vss ring_native w=1.25
-xg6 top6 x vss ring_native w=2.45
-xg7 top7 x vss ring_native w=4.8
+* native stacks
+* Each weight was read off one-stage charge times at fc 127 at every process
+* corner. Period at fc 127, tc 0 (ms): range 0 22 at sf, range 3 17 at tt.
+xg0 top0 x vss ring_native_longest w=0.5
+xg1 top1 x vss ring_native_long    w=0.59
+xg2 top2 x vss ring_native         w=0.51
+xg3 top3 x vss ring_native         w=0.59
+xg4 top4 x vss ring_native         w=0.72
+xg5 top5 x vss ring_native         w=1.5
+xg6 top6 x vss ring_native         w=3.0
+xg7 top7 x vss ring_native         w=8.0
 
 * off PMOS segments, 1, 2, 4 and 8 units
 * unit copies, not wider devices: the off current of a 0.15 um pfet is not
-* monotonic in width across the model's bins
+* monotonic in width across the model's bins. They are shared by every range
+* and not scaled with it, so the TC code is picked at the range in use.
 xp0a t0 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp1a t1 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp1b t1 rail rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
