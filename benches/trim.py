@@ -22,8 +22,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TC_CODES       = range(16)
 TC_TEMPS       = (0, 70)
-TC_RANGE       = 3
 TC_FC          = 64
+TC_START       = 0
+RANGE_FC       = 127
+RANGE_BITS     = 3
+SETTLE_TRIES   = 3
+STAGES         = 5
+
+# The engine keeps a range bit while the trial period at fc 127 is at least
+# 110 reference cycles (RANGE_MIN_COUNT in rtl/trim_engine.sv).
+RANGE_MIN_S    = 110 * 100e-6
 BOX_TEMPS      = (0, 15, 27, 40, 55, 70)
 SUPPLIES       = (1.71, 1.8, 1.89)
 SEARCH_TEMP    = 27
@@ -179,48 +187,96 @@ cload trip 0 5f
 
 
 # ------------------------------------------------------------------------------
-# Step a: TC sweep on one stage
+# One stage, one charge per code
 # ------------------------------------------------------------------------------
 
-def tc_sweep(bench):
+def stage_times(bench, name, temp, code_list):
+    """Release-to-trip time of stage 0 at each code set, None where it never trips."""
     vdd = bench.vdd
     half = vdd / 2
     bound = STAGE_BOUND * STAGE_TIME_S
     step = STAGE_TIME_S / STAGE_STEPS
+    text = bench.head(f"Charge times of one stage at {temp} C")
+    text += f"vdd vdd 0 {vdd}\n"
+    text += f"ven en_src 0 pwl(0 0 20u 0 {20e-6 + 10e-9:.8g} {vdd})\nren en_src en {TIE_OHMS}\n"
+    text += stage_lines(bench.netlist)
+    for pin in CODE_PINS:
+        text += f"rtie_{pin} {pin} {pin}_src {TIE_OHMS}\nvtie_{pin} {pin}_src 0 0\n"
+    control = ["set num_threads=1", f"option temp={temp}", "save en trip",
+               f"stop when v(trip) > {half}"]
+    for index, codes in enumerate(code_list):
+        for pin in CODE_PINS:
+            bus, bit = pin.rstrip("0123456789"), int(pin.lstrip("tcfrng"))
+            control.append(f"alter vtie_{pin} dc = {vdd if (codes[bus] >> bit) & 1 else 0}")
+        control += [f"tran {step:.3g} {bound:.6g} 0 {step:.3g}",
+                    f"meas tran release_{index} when v(en)={half} rise=1",
+                    f"meas tran tripped_{index} when v(trip)={half} rise=1"]
+    text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    _, values = bench.run(name, text)
+
+    # a code that never trips within the bound prints no tripped value
+    times = []
+    for index in range(len(code_list)):
+        if f"tripped_{index}" in values:
+            times.append(value(values, f"tripped_{index}", name)
+                         - value(values, f"release_{index}", name))
+        else:
+            times.append(None)
+    return times
+
+
+# ------------------------------------------------------------------------------
+# Step a: range step and TC sweep on one stage
+# ------------------------------------------------------------------------------
+
+def range_step(bench, tc_code):
+    """The engine's range search, replayed on one stage at fc 127.
+
+    Five stage times stand for the ring's period, and a stage that never
+    trips reads as too slow, as a timeout does in the engine.
+    """
+    code = 0
+    for bit in reversed(range(RANGE_BITS)):
+        trial = code | (1 << bit)
+        name = f"range_tc{tc_code}_rng{trial}"
+        (charge,) = stage_times(bench, name, SEARCH_TEMP, [{"tc": tc_code, "rng": trial, "fc": RANGE_FC}])
+        period = None if charge is None else STAGES * charge
+        shown = "none" if period is None else f"{period * 1e3:.4f}"
+        print(f"range trial tc {tc_code} rng {trial}: period {shown} ms", file=sys.stderr)
+        if period is None or period >= RANGE_MIN_S:
+            code = trial
+    return code
+
+
+def tc_sweep(bench, rng_code):
     times = {}
     for temp in TC_TEMPS:
-        text = bench.head(f"TC sweep of one stage at {temp} C")
-        text += f"vdd vdd 0 {vdd}\n"
-        text += f"ven en_src 0 pwl(0 0 20u 0 {20e-6 + 10e-9:.8g} {vdd})\nren en_src en {TIE_OHMS}\n"
-        text += stage_lines(bench.netlist)
-        for pin in CODE_PINS:
-            text += f"rtie_{pin} {pin} {pin}_src {TIE_OHMS}\nvtie_{pin} {pin}_src 0 0\n"
-        control = ["set num_threads=1", f"option temp={temp}", "save en trip",
-                   f"stop when v(trip) > {half}"]
-        codes = {"tc": 0, "rng": TC_RANGE, "fc": TC_FC}
-        for code in TC_CODES:
-            codes["tc"] = code
-            for pin in CODE_PINS:
-                bus, bit = pin.rstrip("0123456789"), int(pin.lstrip("tcfrng"))
-                control.append(f"alter vtie_{pin} dc = {vdd if (codes[bus] >> bit) & 1 else 0}")
-            control += [f"tran {step:.3g} {bound:.6g} 0 {step:.3g}",
-                        f"meas tran release_{code} when v(en)={half} rise=1",
-                        f"meas tran tripped_{code} when v(trip)={half} rise=1"]
-        text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
-        _, values = bench.run(f"tc_{temp}c", text)
-
-        # a code that never trips within the bound prints no tripped value
-        column = []
-        for code in TC_CODES:
-            if f"tripped_{code}" in values:
-                column.append(value(values, f"tripped_{code}", f"tc_{temp}c")
-                              - value(values, f"release_{code}", f"tc_{temp}c"))
-            else:
-                column.append(None)
-        times[temp] = column
+        code_list = [{"tc": code, "rng": rng_code, "fc": TC_FC} for code in TC_CODES]
+        times[temp] = stage_times(bench, f"tc_{temp}c_rng{rng_code}", temp, code_list)
     cold, hot = TC_TEMPS
     code, slope = measure.flattest_tc(times[cold], times[hot])
     return code, slope, times
+
+
+def settle_range(bench):
+    """TC sweep at the range that the range step finds with the chosen TC code.
+
+    The TC code moves the range step, so the two are repeated until the
+    range step returns the range that the sweep ran at.
+    """
+    tc_code, swept = TC_START, None
+    ranges, tried = {}, []
+    for _ in range(SETTLE_TRIES):
+        if tc_code not in ranges:
+            ranges[tc_code] = range_step(bench, tc_code)
+        rng_code = ranges[tc_code]
+        tried.append((tc_code, rng_code))
+        if rng_code == swept:
+            return rng_code, tc_code, slope, times
+        tc_code, slope, times = tc_sweep(bench, rng_code)
+        swept = rng_code
+    raise BenchError("range step and TC sweep did not settle; (tc, range) in turn: "
+                     + ", ".join(f"({tc}, {rng})" for tc, rng in tried))
 
 
 # ------------------------------------------------------------------------------
@@ -267,6 +323,28 @@ def wait_ticks(count, half):
     return lines
 
 
+def enable_nodes():
+    return [f"xtimer.en{index}" for index in range(STAGES)]
+
+
+def period_handoffs(name, times, enables, first, second, half):
+    """Enable rises of the period between tick rises first and second.
+
+    en4 drives the tick, so its rise falls a buffer delay before each tick
+    rise. The window is opened a twentieth of a period early (a quarter of a
+    stage time) so that this rise is counted at the period's start.
+    """
+    lead = (second - first) / 20
+    counts = measure.handoffs(times, enables, first - lead, second - lead, half)
+    print(f"{name} handoffs en0..en4: {' '.join(str(count) for count in counts)}", file=sys.stderr)
+    print(f"{name}_handoffs = {sum(counts)}")
+    try:
+        measure.check_handoffs(counts, name)
+    except measure.MeasureError as error:
+        raise BenchError(f"{error}; a lost or repeated handoff") from None
+    return counts
+
+
 def search(bench, tc_code):
     vdd = bench.vdd
     half = vdd / 2
@@ -291,7 +369,7 @@ def search(bench, tc_code):
     rng_sum = " + ".join(f"{1 << bit}*(v(rng{bit})[last] gt {half})" for bit in range(3))
     fc_sum = " + ".join(f"{1 << bit}*(v(fc{bit})[last] gt {half})" for bit in range(7))
     control = ["set num_threads=1", f"option temp={SEARCH_TEMP}",
-               "save tick done " + " ".join(ENGINE_PINS),
+               "save tick done " + " ".join(ENGINE_PINS + enable_nodes()),
                f"stop when v(done) > {half}",
                f"tran 10u {bound:.6g} 0 10u",
                "let last = length(time) - 1",
@@ -300,15 +378,17 @@ def search(bench, tc_code):
                'echo "rng_code = $&rng_code"',
                'echo "fc_code = $&fc_code"']
     control += wait_ticks(2, half)
-    control += ["wrdata search.txt v(tick) v(done)"]
+    control += ["wrdata search.txt v(tick) v(done) " + " ".join(f"v({node})" for node in enable_nodes())]
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     folder, values = bench.run("search", text)
 
-    times, (tick, done) = measure.read_columns(folder / "search.txt", 2)
+    times, (tick, done, *enables) = measure.read_columns(folder / "search.txt", 2 + STAGES)
     try:
         done_at, period = measure.period_after_done(times, tick, done, half)
     except measure.MeasureError as error:
         raise BenchError(f"search: {error} within {bound * 1e3:.0f} ms; see {folder}")
+    first, second = [edge for edge in measure.rising_edges(times, tick, half) if edge > done_at][:2]
+    period_handoffs("search", times, enables, first, second, half)
     rng_code = int(value(values, "rng_code", "search"))
     fc_code = int(value(values, "fc_code", "search"))
     return rng_code, fc_code, period, done_at, times[-1]
@@ -327,18 +407,20 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     text += ties(codes)
     text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
     text += "ctick tick 0 50f\n"
-    control = ["set num_threads=1", f"option temp={temp}", "save tick",
+    control = ["set num_threads=1", f"option temp={temp}", "save tick " + " ".join(enable_nodes()),
                f"stop when v(tick) > {half}", f"tran 10u {bound:.6g} 0 10u"]
     control += wait_ticks(BOX_PERIODS - 1, half)
-    control += ["wrdata ticks.txt v(tick)"]
+    control += ["wrdata ticks.txt v(tick) " + " ".join(f"v({node})" for node in enable_nodes())]
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     folder, _ = bench.run(name, text)
-    times, (tick,) = measure.read_columns(folder / "ticks.txt", 1)
+    times, (tick, *enables) = measure.read_columns(folder / "ticks.txt", 1 + STAGES)
     edges = measure.rising_edges(times, tick, half)
     if len(edges) < BOX_PERIODS:
         raise BenchError(f"{name}: {len(edges)} tick rises within {bound * 1e3:.0f} ms, "
                          f"{BOX_PERIODS} needed; see {folder}")
-    return edges[BOX_PERIODS - 1] - edges[BOX_PERIODS - 2]
+    first, second = edges[BOX_PERIODS - 2], edges[BOX_PERIODS - 1]
+    period_handoffs(name, times, enables, first, second, half)
+    return second - first
 
 
 # ------------------------------------------------------------------------------
@@ -396,7 +478,7 @@ def main():
     bench = Bench()
     started = time.monotonic()
 
-    tc_code, slope, tc_times = tc_sweep(bench)
+    swept, tc_code, slope, tc_times = settle_range(bench)
     cold, hot = TC_TEMPS
     print(f"{'tc':>4} {'t_' + str(cold) + 'c_ms':>12} {'t_' + str(hot) + 'c_ms':>12}", file=sys.stderr)
     for code in TC_CODES:
@@ -410,6 +492,8 @@ def main():
     print(f"tc_code = {tc_code}")
     print(f"tc_slope_pct = {100 * slope:.4g}")
 
+    print(f"tc_sweep_range = {swept}")
+
     rng_code, fc_code, period, done_at, ran = search(bench, tc_code)
     print(f"rng_code = {rng_code}")
     print(f"fc_code = {fc_code}")
@@ -418,6 +502,10 @@ def main():
     print(f"period_ms = {period * 1e3:.6g}")
     print(f"period_signed_pct = {measure.period_signed_pct(period):.4g}")
     print(f"period_error_pct = {measure.period_error_pct(period):.4g}")
+    print(f"TC sweep at range {swept}, search at range {rng_code}", file=sys.stderr)
+    if rng_code != swept:
+        raise BenchError(f"the search landed on range {rng_code} but the TC code was picked "
+                         f"at range {swept}, so every temperature figure would be void")
 
     codes = {"tc": tc_code, "rng": rng_code, "fc": fc_code}
     # The period moves several times over 0 to 70 C, so each box run's bound
