@@ -33,17 +33,19 @@ module trim_engine (
     // Tick capture
     // -------------------------------------------------------------------------
     // The tick is high for one stage time only, which at the strong ranges is
-    // shorter than a reference cycle. Its rising edge therefore toggles a flop
-    // clocked by the tick itself, and the reference domain watches that flop
-    // for a change instead of sampling the tick's level.
+    // shorter than a reference cycle. Its rising edge therefore sets a flop
+    // clocked by the tick itself. The reference domain reads that flop through
+    // the synchroniser and clears it once seen. The flop needs no reset, as
+    // the first tick sets it from any state.
 
-    logic tick_toggle;
+    logic tick_seen;
+    logic tick_clear;
 
-    always_ff @(posedge tick or negedge rst_n) begin
-        if (!rst_n)
-            tick_toggle <= 1'b0;
+    always_ff @(posedge tick or posedge tick_clear) begin
+        if (tick_clear)
+            tick_seen <= 1'b0;
         else
-            tick_toggle <= ~tick_toggle;
+            tick_seen <= 1'b1;
     end
 
     // -------------------------------------------------------------------------
@@ -59,13 +61,15 @@ module trim_engine (
         if (!rst_n) begin
             tick_sync  <= '0;
             start_sync <= '0;
+            tick_clear <= 1'b0;
         end else begin
-            tick_sync  <= {tick_sync[1:0], tick_toggle};
+            tick_sync  <= {tick_sync[1:0], tick_seen};
             start_sync <= {start_sync[1:0], start};
+            tick_clear <= tick_sync[1];
         end
     end
 
-    assign tick_rise  = tick_sync[1] ^ tick_sync[2];
+    assign tick_rise  = tick_sync[1] & ~tick_sync[2];
     assign start_rise = start_sync[1] & ~start_sync[2];
 
     // -------------------------------------------------------------------------
