@@ -30,6 +30,25 @@ module trim_engine (
     typedef enum logic [2:0] {IDLE, ARM, SETTLE, COUNT, FINISHED} state_t;
 
     // -------------------------------------------------------------------------
+    // Tick capture
+    // -------------------------------------------------------------------------
+    // The tick is high for one stage time only, which at the strong ranges is
+    // shorter than a reference cycle. Its rising edge therefore sets a flop
+    // clocked by the tick itself. The reference domain reads that flop through
+    // the synchroniser and clears it once seen. The flop needs no reset, as
+    // the first tick sets it from any state.
+
+    logic tick_seen;
+    logic tick_clear;
+
+    always_ff @(posedge tick or posedge tick_clear) begin
+        if (tick_clear)
+            tick_seen <= 1'b0;
+        else
+            tick_seen <= 1'b1;
+    end
+
+    // -------------------------------------------------------------------------
     // Input synchronisers
     // -------------------------------------------------------------------------
 
@@ -42,9 +61,11 @@ module trim_engine (
         if (!rst_n) begin
             tick_sync  <= '0;
             start_sync <= '0;
+            tick_clear <= 1'b0;
         end else begin
-            tick_sync  <= {tick_sync[1:0], tick};
+            tick_sync  <= {tick_sync[1:0], tick_seen};
             start_sync <= {start_sync[1:0], start};
+            tick_clear <= tick_sync[1];
         end
     end
 
