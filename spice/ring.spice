@@ -109,15 +109,17 @@ xt1 t1 tc1 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1
 xt2 t2 tc2 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt3 t3 tc3 x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* frequency array, C(k) = C0 + k Cu with Cu = 45 fF
-xc0  x  vss sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
-xcb0 x  b0  sky130_fd_pr__cap_mim_m3_1 w=4.59  l=4.59
-xcb1 x  b1  sky130_fd_pr__cap_mim_m3_1 w=6.55  l=6.55
-xcb2 x  b2  sky130_fd_pr__cap_mim_m3_1 w=9.33  l=9.33
-xcb3 x  b3  sky130_fd_pr__cap_mim_m3_1 w=13.26 l=13.26
-xcb4 x  b4  sky130_fd_pr__cap_mim_m3_1 w=18.81 l=18.81
-xcb5 x  b5  sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66
-xcb6 x  b6  sky130_fd_pr__cap_mim_m3_1 w=37.77 l=37.77
+* frequency array, C(k) = C0 + k Cu with Cu = 160 fF
+* 3.5 times the first cut in area: the lower trip point (failures entry 14)
+* shortened the stage about five times at every range.
+xc0  x  vss sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81
+xcb0 x  b0  sky130_fd_pr__cap_mim_m3_1 w=8.59  l=8.59
+xcb1 x  b1  sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xcb2 x  b2  sky130_fd_pr__cap_mim_m3_1 w=17.45 l=17.45
+xcb3 x  b3  sky130_fd_pr__cap_mim_m3_1 w=24.81 l=24.81
+xcb4 x  b4  sky130_fd_pr__cap_mim_m3_1 w=35.19 l=35.19
+xcb5 x  b5  sky130_fd_pr__cap_mim_m3_1 w=49.88 l=49.88
+xcb6 x  b6  sky130_fd_pr__cap_mim_m3_1 w=70.66 l=70.66
 xsb0 b0 fc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsb1 b1 fc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsb2 b2 fc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -187,11 +189,6 @@ xds  trip   nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.1
 xdn  trip   trip_b dclr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xde  dclr   enb    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cwx  x    vss 10f
-cwo  o1   vss 2f
-cwt  trip vss 5f
-
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
@@ -206,7 +203,6 @@ xref1  bias vss  ref1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.
 xref2  ref1 vss  ref2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xref3  ref2 vss  lift vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlift  lift lift vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwb    bias vss 5f
 .ends ring_bias
 
 * ------------------------------------------------------------------------------
