@@ -50,7 +50,10 @@ BOX_MARGIN     = 2.0
 
 TIE_OHMS       = "10k"
 EDGE           = "10n"
-REF_PERIOD     = 100e-6
+
+# Runs of the whole ring: at the default trapezoidal rule a single step can
+# take a whole handoff and land the latches in another valid state.
+WHOLE_RING     = ".option method=gear trtol=1\n"
 CAP_FREQUENCY  = 10e3
 
 # The charging path hands over to the boost once the threshold inverter's
@@ -285,29 +288,17 @@ def settle_range(bench):
 
 def engine_lines(vdd):
     half = vdd / 2
-    engine_in = " ".join(f"{pin}_d" for pin in ENGINE_PINS)
-    engine_out = " ".join(f"{pin}_a" for pin in ENGINE_PINS)
+    engine_out = " ".join(f"{pin}_d" for pin in ENGINE_PINS)
+    analog_out = " ".join(f"{pin}_a" for pin in ENGINE_PINS)
     buffers = "\n".join(f"xbuf_{pin} {pin}_a 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_1"
                         for pin in ENGINE_PINS)
-    high = REF_PERIOD / 2 - 10e-9
     return f"""
-* tester
-vref   ref_src   0 pulse(0 {vdd} 0 {EDGE} {EDGE} {high:.8g} {REF_PERIOD:.8g})
-rref   ref_src   clk_ref 1k
-vrst   rst_src   0 pwl(0 0 2u 0 2.01u {vdd})
-rrst   rst_src   rst_n 1k
-vstart start_src 0 pwl(0 0 20u 0 20.01u {vdd})
-rstart start_src start 1k
-cref   clk_ref   0 10f
-crst   rst_n     0 10f
-cstart start     0 10f
-
-* bridges and engine
-ain [clk_ref rst_n start tick] [clk_d rst_d start_d tick_d] to_logic
+* engine and its tester, with the reference clock inside
+ain [tick] [tick_d] to_logic
 .model to_logic adc_bridge in_low={half} in_high={half} rise_delay=1n fall_delay=1n
-aengine [clk_d rst_d start_d tick_d] [{engine_in} done_d] engine
-.model engine d_cosim simulation="ivlng" sim_args=["trim_engine.vvp"] delay=1n
-aout [{engine_in} done_d] [{engine_out} done] to_analog
+aengine [tick_d] [{engine_out} done_d] engine
+.model engine d_cosim simulation="ivlng" sim_args=["trim_tester.vvp"] delay=1n
+aout [{engine_out} done_d] [{analog_out} done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise={EDGE} t_fall={EDGE}
 
 * code buffers
@@ -350,8 +341,8 @@ def search(bench, tc_code):
     half = vdd / 2
     folder = bench.folder / "search"
     folder.mkdir(parents=True, exist_ok=True)
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_engine.vvp"),
-                            str(ROOT / "rtl" / "trim_engine.sv")],
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_tester.vvp"),
+                            str(ROOT / "benches" / "trim_tester.sv"), str(ROOT / "rtl" / "trim_engine.sv")],
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed: {built.stderr.strip()}")
@@ -365,6 +356,7 @@ def search(bench, tc_code):
                     for bit in range(4))
     text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
     text += "ctick tick 0 50f\n"
+    text += WHOLE_RING
     text += engine_lines(vdd)
     rng_sum = " + ".join(f"{1 << bit}*(v(rng{bit})[last] gt {half})" for bit in range(3))
     fc_sum = " + ".join(f"{1 << bit}*(v(fc{bit})[last] gt {half})" for bit in range(7))
@@ -407,6 +399,7 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     text += ties(codes)
     text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
     text += "ctick tick 0 50f\n"
+    text += WHOLE_RING
     control = ["set num_threads=1", f"option temp={temp}", "save tick " + " ".join(enable_nodes()),
                f"stop when v(tick) > {half}", f"tran 10u {bound:.6g} 0 10u"]
     control += wait_ticks(BOX_PERIODS - 1, half)
