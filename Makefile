@@ -3,10 +3,11 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/timer.toml
 
-.PHONY: all check-tools trim test measure-tests signoff unit unit-corners jitter clean
+.PHONY: all check-tools layout trim test measure-tests signoff unit unit-corners jitter clean
 
 all: test
 
@@ -19,6 +20,15 @@ check-tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@$(PYTHON) -c "import pytest" 2>/dev/null || { echo "missing Python package: pytest" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	$(KLAYOUT_PYTHON) layout/ring.py $@
 
 # ------------------------------------------------------------------------------
 # Main job at the typical corner
@@ -46,8 +56,9 @@ jitter: check-tools
 measure-tests: check-tools
 	$(PYTHON) -m pytest -q tests
 
-signoff: check-tools
+signoff: check-tools layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ring.toml
 
 test: measure-tests signoff
 
