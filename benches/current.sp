@@ -2,7 +2,8 @@ Core supply current over whole tick periods
 * ==============================================================================
 * current.sp    Supply current of the timer alone after start-up
 * ==============================================================================
-* Codes tc 8, rng 3, fc 64, tied through 10 kohm. The current is averaged from
+* Codes tc 0, rng 2, fc 105, which the trim bench chose at tt, tied through
+* 10 kohm, so the current is taken at a 10 ms period. It is averaged from
 * the second tick to the third, and the run fails unless every stage charges
 * exactly once in that window. The bound is 17 stage times at 50 times the
 * typical stage time of 2 ms, sized for ss_cold.
@@ -13,8 +14,8 @@ vsup  vdd  0 pwl(0 0 10u {vdd})
 rhigh vdd  code_high 10k
 rlow  code_low 0 10k
 
-xtimer vdd 0 code_low code_low code_low code_high code_high code_high code_low
-+ code_low code_low code_low code_low code_low code_low code_high tick timer
+xtimer vdd 0 code_low code_low code_low code_low code_low code_high code_low
++ code_high code_low code_low code_high code_low code_high code_high tick timer
 ctick tick 0 50f
 
 * Gear with trtol 1, as in the start-up bench. The trapezoidal rule rings by
