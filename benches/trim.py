@@ -511,10 +511,14 @@ def main():
         print(f"box_{temp}c_ms = {box[temp] * 1e3:.6g}")
     print(f"drift_ppm_per_c = {measure.drift_ppm_per_c(box):.5g}")
 
+    # the box run at the search's temperature is already the nominal supply's
     supply = {}
     for vdd in SUPPLIES:
         name = f"supply_{vdd:.2f}".replace(".", "v")
-        supply[vdd] = trimmed_period(bench, name, codes, SEARCH_TEMP, vdd, period)
+        if vdd == bench.vdd and SEARCH_TEMP in box:
+            supply[vdd] = box[SEARCH_TEMP]
+        else:
+            supply[vdd] = trimmed_period(bench, name, codes, SEARCH_TEMP, vdd, period)
         print(f"{name}_ms = {supply[vdd] * 1e3:.6g}")
     print(f"supply_change_pct = {measure.supply_change_pct(supply):.4g}")
 
