@@ -11,28 +11,13 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
+from pwl import sources  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-EDGE_MS = 1e-5
 CHAIN = ("xsbp", "xop", "xrst1", "xbs", "xbr1", "xdp")
 STUB_ANSWER = """let stub_pfet_pa = -mean(i(v.xtimer.xring.xs0.vs_xop))*1e12
 print stub_pfet_pa
 .endc"""
-
-
-def sources(case):
-    """Voltage sources for the enables and tick, from a case's high intervals in ms."""
-    lines = []
-    for row in (CASES / case).read_text().splitlines():
-        if not row.strip() or row.startswith("#"):
-            continue
-        name, *times = row.split()
-        times = [float(time) for time in times]
-        points = ["0 0"]
-        for start, end in zip(times[0::2], times[1::2]):
-            points += [f"{start}m 0", f"{start + EDGE_MS}m 1.8", f"{end}m 1.8", f"{end + EDGE_MS}m 0"]
-        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
-    return lines
 
 
 def stage():

@@ -11,24 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
+from pwl import sources  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-EDGE_MS = 1e-5
-
-
-def sources(case):
-    """Voltage sources for the enables and tick, from a case's high intervals in ms."""
-    lines = []
-    for row in (CASES / case).read_text().splitlines():
-        if not row.strip() or row.startswith("#"):
-            continue
-        name, *times = row.split()
-        times = [float(time) for time in times]
-        points = ["0 0"]
-        for start, end in zip(times[0::2], times[1::2]):
-            points += [f"{start}m 0", f"{start + EDGE_MS}m 1.8", f"{end}m 1.8", f"{end + EDGE_MS}m 0"]
-        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
-    return lines
 
 
 def run(case, folder):
