@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
-from pwl import sources  # noqa: E402
+from pwl import bench_parts  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CHAIN = ("xsbp", "xop", "xrst1", "xbs", "xbr1", "xdp")
@@ -34,11 +34,7 @@ def stage():
 
 def run(case, folder):
     """The current bench's own control section, run on stand-in circuits."""
-    bench = (ROOT / "benches" / "current.sp").read_text()
-    control = re.search(r"^\.control$.*?^\.endc$", bench, re.S | re.M)[0]
-    lines = sources(case)
-    enables = [line for line in lines if not line.startswith("vtick")]
-    tick = [line for line in lines if line.startswith("vtick")]
+    control, enables, tick = bench_parts("current.sp", case)
     deck = ["Current measurements on stand-in circuits",
             ".model stub_pmos pmos level=54",
             ".subckt stub_pfet d g s b",

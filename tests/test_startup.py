@@ -11,18 +11,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
-from pwl import sources  # noqa: E402
-
-CASES = ROOT / "tests" / "cases"
+from pwl import bench_parts  # noqa: E402
 
 
 def run(case, folder):
     """The start-up bench's own control section, run on the stand-in enables."""
-    bench = (ROOT / "benches" / "startup.sp").read_text()
-    control = re.search(r"^\.control$.*?^\.endc$", bench, re.S | re.M)[0]
-    lines = sources(case)
-    enables = [line for line in lines if not line.startswith("vtick")]
-    tick = [line for line in lines if line.startswith("vtick")]
+    control, enables, tick = bench_parts("startup.sp", case)
     deck = ["Start-up measurements on stand-in enables",
             ".subckt stub_stage", "rnode x 0 1k", ".ends stub_stage",
             ".subckt stub_ring", "xs0 stub_stage", ".ends stub_ring",
