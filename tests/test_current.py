@@ -2,7 +2,6 @@
 # test_current.py    Current bench measurements on stand-in circuits
 # ==============================================================================
 
-import re
 import sys
 from pathlib import Path
 

@@ -2,7 +2,6 @@
 # test_startup.py    Start-up bench measurements on stand-in enables
 # ==============================================================================
 
-import re
 import sys
 from pathlib import Path
 
