@@ -165,8 +165,11 @@ Two further cases were found by reading the architecture. Both held for it.
 3. Charging-unit runs
 =====================
 
-The table below was recorded from ``make unit-corners`` on the schematic,
-with the trip output stage as committed. Currents are at 27 C (ss_cold and
+The table below was recorded from ``make unit-corners`` on the schematic of
+the first build, with two diodes under the threshold inverter's input (a trip
+point near 0.7 V) and the first trip output stage. The trip point is now
+0.26 to 0.45 V over the corners (drift attempt 2, section 4), so these
+currents and stage times describe the first build only. Currents are at 27 C (ss_cold and
 ff_hot at their own 27 C sweep point), with stage 0 at range 3 and fc 64; I(0)
 and I(Vtrip) are read at 0 and 90 % of the trip point. The stage times are at
 each corner's own temperature and supply.
@@ -214,3 +217,133 @@ each corner's own temperature and supply.
 At 90 % of the trip point, from 0 to 70 C, the native branch rises 12 times at
 tt (319 pA to 3.68 nA) and the PMOS branch 124 times (94 pA to 11.6 nA). No
 branch falls with temperature at any corner.
+
+
+4. Findings on the first build
+==============================
+
+The first build was reviewed against its own CI figures, and the revised
+plan was reviewed again by a reviewer with only the specification and the
+plan. The runs below were made on the schematic with ``signoff sim`` on
+2026-12-23 unless stated, each at the named corner with the row's own
+temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - B1
+     - core_na 337 nA at tt: the skewed inverter after the pA threshold
+       inverter conducted up to 5 uA while its input slewed.
+     - Serious
+     - Every gate after o1 is starved from the shared bias or closed in the
+       loop through the boost (failures 19).
+     - Current bench at tt, at the codes that the trim bench chose there
+       (tc 0, rng 2, fc 105): core_na 4.31 nA, trip_chain_pa 19.4 pA, held
+       stages below 0.001 pA. On the extracted ring, run by hand with
+       the layout key set, 5.71 nA at tc 8, rng 3, fc 64 (failures 28).
+   * - B2
+     - At sf the weakest range was three times too strong, so the search
+       ended at rng 0, fc 127, 24 % short.
+     - Serious
+     - Weak ranges are long stacks of wider natives (failures 22), and the
+       array was scaled 3.5 times once the lower trip point shortened the
+       stage (failures 26). Every corner's landing range lies between 11 and
+       21 ms at fc 127.
+     - Trim bench at every corner: TRIM_TABLE.
+   * - B3
+     - No charging path falls with temperature; the flattest TC code left a
+       box of 34,400 to 54,200 ppm/C.
+     - Serious
+     - None within the specified path. Three attempts are recorded with their
+       computed and measured boxes at every corner (failures 13 to 15); the
+       best worst-corner figure is 49,629 ppm/C (attempt 2, kept for its
+       lower jitter). The row stays open for the lock to mark out of reach.
+     - Box bench (one stage, schematic) at every corner for each attempt;
+       the trim bench's box at every corner in CI.
+   * - B4
+     - Supply change of 62 % at ss.
+     - Serious
+     - The restart was not the cause: one 6.5 us step took a whole handoff at
+       the default integration (failures 20). Every whole-ring run now uses
+       gear with trtol 1, and every bench that runs the ring fails on a
+       period without exactly five handoffs.
+     - Trim bench's supply runs at every corner, with the handoffs of each
+       measured period printed: SUPPLY_FIGURES.
+   * - B5
+     - Start-up samples missed at ss_cold.
+     - Serious
+     - The bound follows the corner's stage time and the run fails unless
+       each enable rises twice before the second tick (failures 10).
+     - Start-up bench: one charging stage and a first tick after 0.68 (tt),
+       0.57 (ss_cold) and 1.50 (ff_hot) periods.
+   * - B6
+     - Jitter 5,987 ppm at fs and no figure at ss_cold.
+     - Serious
+     - The comparator's noise is referred through the ramp's slope and the
+       sweep starts at 10 uHz. The bench also forced the node from the
+       reference's own bias net, which is now a source of its own. The
+       estimate is 383 to 678 ppm at the bench's fixed codes (tc 8, rng 3,
+       fc 64), most of it the threshold inverter's noise (337 to 588 ppm),
+       so the row stays open.
+     - Jitter bench at every corner: tt 541, ss_cold 678, ff_hot 538, sf
+       600, fs 383 ppm.
+   * - B7
+     - CI took 32 minutes, set by the search.
+     - Serious
+     - The reference clock runs inside the engine's tester (failures 27),
+       which cut the search at tt from 1016 s to 204 s at the default
+       integration. Gear with trtol 1 on every whole-ring run (B4) and the
+       larger array took that back: the search took 21 minutes at tt.
+     - Bench times below; the whole CI time is in the closing record of
+       the run.
+   * - B8
+     - The empty-ring restart might fire during a slow handoff.
+     - Serious
+     - At the failing codes the restart output peaked at 15 mV and no point
+       had every enable low; the loss was numerical (failures 20). The
+       restart is unchanged.
+     - Handoff counts in the trim, current and start-up benches.
+   * - B9
+     - A tick narrower than a reference period can be missed.
+     - Serious
+     - The tick's rising edge sets a flop clocked by the tick, which the
+       reference domain reads and clears (failures 23).
+     - tests/test_engine.py, 30 us pulses between reference edges.
+   * - B10
+     - The TC sweep ran at a range that the search did not keep.
+     - Serious
+     - The bench replays the range step on one stage, sweeps TC at that
+       range, and fails when the search lands elsewhere (failures 24). The
+       TC segments are not scaled with the range: that needs about 290 PMOS
+       units a stage.
+     - Trim bench: tc_sweep_range and rng_code agree at every corner.
+   * - B11
+     - A shared native reference would add noise and current to every stage.
+     - Serious
+     - Not built: the native stays in each stage's charging path.
+     - None needed.
+
+5. Mismatch against the trim range
+==================================
+
+The stage bench's 20 samples at tt gave a charge-time sigma over mean of
+16.1 % on the schematic (and 10.0 % on the extracted ring, run by hand).
+Three sigma is about 48 %. The ring's period is the sum of five stage
+times, so stage-to-stage mismatch averages down, and what remains is trimmed
+as one period. A 48 % shift fits inside the trim: each range step is 1.4 to
+2.9 times in period at tt, and fc 32 to 127 covers 3.4 to 1, so a period
+that is 48 % long or short still lands in the array one range away.
+
+6. Cases not yet run
+====================
+
+The crossings that the specification's ranges allow (ss at 0 C and 1.71 V,
+ff at 70 C and 1.71 V, and passives opposite to the transistors) have not
+been run on the revised ring. The command benches still carry their own
+ngspice runners and column readers in trim.py and noise.py.

@@ -39,52 +39,58 @@ stage 4 starts charging, so one period is five stage times.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from the
-named bench in the CI run of `signoff run signoff/timer.toml` on a clean clone
-(2026-12-23). The trim rows are taken at 27 C and 1.8 V at each process
-corner; the other rows at each corner's own conditions (tt, sf and fs at
-27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and 1.89 V). Rows
-that are not met are listed in signoff/pending with their cause.
+The figures below are from the schematic, except the ring's own array row,
+which is from the extracted layout. They come from `signoff sim` runs of the
+named bench on 2026-12-23, one corner at a time; the clean-clone CI run gives
+the same rows at every corner. The trim rows are taken at 27 C and 1.8 V at
+each process corner, the other rows at each corner's own conditions (tt, sf
+and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and
+1.89 V). Rows that are not met are listed in signoff/pending with their cause.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| function_typical | at most 4 % | 0.46 % (rng 3, fc 59, tc 0), tt | trim bench, CI |
-| period_trimmed | at most 4 % | 0.17 to 0.99 % at tt, ss, ff, fs; 24.2 % at sf (not met) | trim bench, CI |
-| core_current | at most 10 nA | 337 nA, tt (not met) | current bench, CI |
-| drift | at most 1500 ppm/C | 34400 to 54200 ppm/C (not met) | trim bench, CI |
-| supply_change | at most 12 % | 0.15 to 2.4 % at tt, ff, sf, fs; 62 % at ss (not met) | trim bench, CI |
-| charge_per_cycle | at least 300 fC | 2456 to 5169 fC | trim bench, CI |
-| array_span | at least 8 | 13.7 to 14.3 | array bench, CI |
-| startup_one_hot | exactly 1 | 1 at every corner | startup bench, CI |
-| startup_first_tick | at most 2 periods | 0.69 to 0.79 at tt, ss_cold, sf, fs; 1.30 at ff_hot | startup bench, CI |
-| jitter (estimate) | at most 500 ppm | 373 to 379 ppm at tt, ff_hot, sf; 697 ppm at ss_cold, 5987 ppm at fs (not met) | jitter bench, CI |
-| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench, CI |
-| stage_mismatch | reported | sigma/mean 14.6 % over 20 samples, tt | stage bench, CI |
+| function_typical | at most 4 % | 0.08 % (tc 0, rng 2, fc 105), tt | trim bench |
+| period_trimmed | at most 4 % | 0.08 % tt, 0.41 % ss, 0.19 % ff, 0.32 % sf, 0.43 % fs | trim bench |
+| core_current | at most 10 nA | 4.31 nA at tt, trimmed codes (schematic); 5.71 nA at tc 8, rng 3, fc 64 on the extracted ring, run by hand | current bench |
+| drift | at most 1500 ppm/C | 38,700 tt, 29,100 ff, 23,600 sf ppm/C (not met, out of reach after three attempts) | trim bench |
+| supply_change | at most 12 % | 0.12 % sf | trim bench |
+| charge_per_cycle | at least 300 fC | 7638 fC sf | trim bench |
+| array_span | at least 8 | 15.4 to 15.6 (schematic); 11.0 to 11.9 on the extracted ring at tt, ss_cold, ff_hot | array bench |
+| startup_one_hot | exactly 1 | 1 at tt, ss_cold, ff_hot | startup bench |
+| startup_first_tick | at most 2 periods | 0.68 tt, 0.57 ss_cold, 1.50 ff_hot | startup bench |
+| jitter (estimate) | at most 500 ppm | 383 fs to 678 ss_cold ppm (not met) | jitter bench |
+| trip_supply_slope (own row) | within 0.08 V/V | 0 V/V at tt | unit bench |
+| stage_mismatch | reported | sigma/mean 16.1 % over 20 samples, tt | stage bench |
 | model_agreement, logic rows | | not built yet | |
+
+The ring is drawn by layout/ring.py (930 by 201 um, 0.187 mm2) and is DRC
+and LVS clean in signoff/ring.toml; the timer's benches still simulate its
+schematic (signoff/pending).
 
 ## Commands
 
 The project needs the `signoff` command, ngspice with its XSPICE code models
 and d_cosim, Icarus Verilog with its ngspice VPI module, Python 3 with pytest,
-and the sky130A PDK under `PDK_ROOT`. `signoff` is the project's sign-off:
-only a last line of SIGNOFF PASS is signed off.
+the KLayout Python module (`$PYTHON_EXE`), and the sky130A PDK under
+`PDK_ROOT`. `signoff` is the project's sign-off: only a last line of
+SIGNOFF PASS is signed off.
 
     make trim     # main job at tt: TC sweep, on-chip search, box, supply sweep
-    make test     # measurement tests, then signoff run signoff/timer.toml
+    make test     # measurement tests, then signoff run on both configurations
 
 `make trim` prints the TC, range and frequency codes it chose and the trimmed
-tick period; it takes 22 to 26 minutes at tt, most of it the on-chip search
-with the engine in d_cosim. `make unit-corners` prints the charging-path
-figures at every corner. `.ci/run` installs what it can, prints signoff/pending, and runs
-`make test`.
+tick period; it takes about 40 minutes at tt, half of it the on-chip search. `make layout` writes build/gds/ring.gds from layout/ring.py, and
+`make unit-corners` prints the charging-path figures at every corner.
+`.ci/run` installs what it can, prints signoff/pending, and runs `make test`.
 
 ## Layout of the project
 
 | Folder | Holds |
 |---|---|
 | spice/ | ring, handoff, startup, outbuf, timer (top level, instances only) |
-| benches/ | one deck or script a bench of signoff/timer.toml |
+| benches/ | one deck or script a bench, and the trim engine's tester |
 | rtl/ | trim_engine.sv |
-| signoff/ | timer.toml, the locked timer.limits.toml, pending |
+| layout/ | ring.py, the klayout.db script of the ring |
+| signoff/ | timer.toml with the locked timer.limits.toml, ring.toml for the drawn ring, pending |
 | doc/ | design_review.rst, failures.rst |
-| tests/ | measurement tests, with their inputs in tests/cases/ |
+| tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
