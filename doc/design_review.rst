@@ -255,7 +255,9 @@ temperature and supply.
        array was scaled 3.5 times once the lower trip point shortened the
        stage (failures 26). Every corner's landing range lies between 11 and
        21 ms at fc 127.
-     - Trim bench at every corner: TRIM_TABLE.
+     - Trim bench at every corner (range and fc): 2 and 105 at tt, 3 and 37
+       at ss, 0 and 53 at ff, 0 and 97 at sf, 5 and 107 at fs, each period
+       within 0.44 % of 10 ms with five handoffs.
    * - B3
      - No charging path falls with temperature; the flattest TC code left a
        box of 34,400 to 54,200 ppm/C.
@@ -274,7 +276,8 @@ temperature and supply.
        gear with trtol 1, and every bench that runs the ring fails on a
        period without exactly five handoffs.
      - Trim bench's supply runs at every corner, with the handoffs of each
-       measured period printed: SUPPLY_FIGURES.
+       measured period printed: 0.12 % at sf, five handoffs in
+       every period at every corner run.
    * - B5
      - Start-up samples missed at ss_cold.
      - Serious
