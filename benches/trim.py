@@ -325,8 +325,8 @@ def period_handoffs(name, times, enables, first, second, half):
     rise. The window is opened a twentieth of a period early (a quarter of a
     stage time) so that this rise is counted at the period's start.
     """
-    lead = (second - first) / 20
-    counts = measure.handoffs(times, enables, first - lead, second - lead, half)
+    early = (second - first) / 20
+    counts = measure.handoffs(times, enables, first - early, second - early, half)
     print(f"{name} handoffs en0..en4: {' '.join(str(count) for count in counts)}", file=sys.stderr)
     print(f"{name}_handoffs = {sum(counts)}")
     try:

@@ -71,7 +71,8 @@ xr7 top7 selb7 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 
 * native stacks
 * Each weight was read off one-stage charge times at fc 127 at every process
-* corner. Period at fc 127, tc 0 (ms): range 0 22 at sf, range 3 17 at tt.
+* corner. Period at fc 127, tc 0, with the present array (ms): range 0 12.5 at
+* sf, range 2 11.6 at tt, range 5 12.0 at fs.
 xg0 top0 x vss ring_native_longest w=0.5
 xg1 top1 x vss ring_native_long    w=0.59
 xg2 top2 x vss ring_native         w=0.51
