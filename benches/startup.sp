@@ -117,6 +117,9 @@ foreach stage 0 1 2 3 4
   let enable_rises = enable_rises + mean(edge)*length(edge)
 end
 
+* mean times length is a float that can miss a whole count by an ulp
+let enable_rises = floor(enable_rises + 0.5)
+
 print charging_stages first_tick_periods handoff_skips enable_rises
 if enable_rises <> 10 or handoff_skips > 0
   echo Error: the token left its order before the second tick
