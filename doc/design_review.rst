@@ -303,8 +303,8 @@ temperature and supply.
        which cut the search at tt from 1016 s to 204 s at the default
        integration. Gear with trtol 1 on every whole-ring run (B4) and the
        larger array took that back: the search took 21 minutes at tt.
-     - Bench times below; the whole CI time is in the closing record of
-       the run.
+     - Bench times after the table; CI time of the clean-clone run in
+       section 6.
    * - B8
      - The empty-ring restart might fire during a slow handoff.
      - Serious
@@ -332,11 +332,20 @@ temperature and supply.
      - Not built: the native stays in each stage's charging path.
      - None needed.
 
+Each bench's time at its slowest corner, from the runs above (up to seven
+ngspice runs shared the 8 cores): the trim bench 3211 s at fs, of which the
+search took 1519 s (2528 to 3211 s over the five corners); the start-up
+bench 124 s at ss_cold; the current bench 177 s at tt; the jitter bench
+under 15 s; the array bench 2 s; signoff/ring.toml whole (drc, lvs, pex, the
+array row at three corners and its fault) 11 s. The stage and unit benches
+were not timed in this build.
+
 5. Mismatch against the trim range
 ==================================
 
 The stage bench's 20 samples at tt gave a charge-time sigma over mean of
-16.1 % on the schematic (and 10.0 % on the extracted ring, run by hand).
+15.5 % on the schematic in CI (and 10.0 % on the extracted ring, run by
+hand).
 Three sigma is about 48 %. The ring's period is the sum of five stage
 times, so stage-to-stage mismatch averages down, and what remains is trimmed
 as one period. A 48 % shift fits inside the trim: each range step is 1.4 to
@@ -345,6 +354,11 @@ that is 48 % long or short still lands in the array one range away.
 
 6. Cases not yet run
 ====================
+
+The clean-clone CI run on commit fb3cdc7 took 2527 s for the timer's rows
+and failed on the start-up bench at sf, whose rise count of ten compared
+unequal as a float; the count is now rounded. That run was stopped during
+its fault runs.
 
 The crossings that the specification's ranges allow (ss at 0 C and 1.71 V,
 ff at 70 C and 1.71 V, and passives opposite to the transistors) have not

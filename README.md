@@ -40,27 +40,28 @@ stage 4 starts charging, so one period is five stage times.
 ## Results
 
 The figures below are from the schematic, except the ring's own array row,
-which is from the extracted layout. They come from `signoff sim` runs of the
-named bench on 2026-12-23, one corner at a time; the clean-clone CI run gives
-the same rows at every corner. The trim rows are taken at 27 C and 1.8 V at
+which is from the extracted layout. They come from the clean-clone CI run of
+2026-12-23 on commit fb3cdc7, which stopped on the start-up bench's rise
+count at sf (a rounding fault, since mended), and from `signoff sim` runs of
+the named bench where stated. The trim rows are taken at 27 C and 1.8 V at
 each process corner, the other rows at each corner's own conditions (tt, sf
 and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and
 1.89 V). Rows that are not met are listed in signoff/pending with their cause.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| function_typical | at most 4 % | 0.08 % (tc 0, rng 2, fc 105), tt | trim bench |
-| period_trimmed | at most 4 % | 0.08 % tt, 0.41 % ss, 0.19 % ff, 0.32 % sf, 0.43 % fs | trim bench |
-| core_current | at most 10 nA | 4.31 nA at tt, trimmed codes (schematic); 5.71 nA at tc 8, rng 3, fc 64 on the extracted ring, run by hand | current bench |
-| drift | at most 1500 ppm/C | 38,700 tt, 29,100 ff, 23,600 sf ppm/C (not met, out of reach after three attempts) | trim bench |
-| supply_change | at most 12 % | 0.12 % sf | trim bench |
-| charge_per_cycle | at least 300 fC | 7638 fC sf | trim bench |
-| array_span | at least 8 | 15.4 to 15.6 (schematic); 11.0 to 11.9 on the extracted ring at tt, ss_cold, ff_hot | array bench |
-| startup_one_hot | exactly 1 | 1 at tt, ss_cold, ff_hot | startup bench |
-| startup_first_tick | at most 2 periods | 0.68 tt, 0.57 ss_cold, 1.50 ff_hot | startup bench |
+| function_typical | at most 4 % | 0.11 %, tt | trim bench |
+| period_trimmed | at most 4 % | 0.11 to 0.51 % over the five corners | trim bench |
+| core_current | at most 10 nA | 4.31 nA at tt, at the codes trimmed there (schematic); 5.71 nA at tc 8, rng 3, fc 64 on the extracted ring, run by hand | current bench |
+| drift | at most 1500 ppm/C | 23,300 (sf) to 46,000 (fs) ppm/C (not met; three attempts recorded) | trim bench |
+| supply_change | at most 12 % | 0.09 to 0.63 % | trim bench |
+| charge_per_cycle | at least 300 fC | 2966 (ss) to 7739 fC | trim bench |
+| array_span | at least 8 | 15.5 to 15.7 (schematic); 11.0 to 11.9 on the extracted ring at tt, ss_cold, ff_hot (signoff/ring.toml) | array bench |
+| startup_one_hot | exactly 1 | 1 at every corner (signoff sim) | startup bench |
+| startup_first_tick | at most 2 periods | 0.57 (ss_cold) to 1.50 (ff_hot), signoff sim | startup bench |
 | jitter (estimate) | at most 500 ppm | 383 fs to 678 ss_cold ppm (not met) | jitter bench |
-| trip_supply_slope (own row) | within 0.08 V/V | 0 V/V at tt | unit bench |
-| stage_mismatch | reported | sigma/mean 16.1 % over 20 samples, tt | stage bench |
+| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench |
+| stage_mismatch | reported | sigma/mean 15.5 % over 20 samples, tt | stage bench |
 | model_agreement, logic rows | | not built yet | |
 
 The ring is drawn by layout/ring.py (930 by 201 um, 0.187 mm2) and is DRC
@@ -79,7 +80,7 @@ SIGNOFF PASS is signed off.
     make test     # measurement tests, then signoff run on both configurations
 
 `make trim` prints the TC, range and frequency codes it chose and the trimmed
-tick period; it takes about 40 minutes at tt, half of it the on-chip search. `make layout` writes build/gds/ring.gds from layout/ring.py, and
+tick period; it takes about 45 minutes at tt, half of it the on-chip search. `make layout` writes build/gds/ring.gds from layout/ring.py, and
 `make unit-corners` prints the charging-path figures at every corner.
 `.ci/run` installs what it can, prints signoff/pending, and runs `make test`.
 
