@@ -41,9 +41,9 @@ stage 4 starts charging, so one period is five stage times.
 
 The figures below are from the schematic, except the ring's own array row,
 which is from the extracted layout. They come from the clean-clone CI run of
-2026-12-23 on commit fb3cdc7, which stopped on the start-up bench's rise
-count at sf (a rounding fault, since mended), and from `signoff sim` runs of
-the named bench where stated. The trim rows are taken at 27 C and 1.8 V at
+2026-12-23 on commit 8b712b3, whose rows ended OPEN with every miss on
+signoff/pending and which then failed on its planted handoff fault (since
+withdrawn, doc/failures.rst 30), and from `signoff sim` runs where stated. The trim rows are taken at 27 C and 1.8 V at
 each process corner, the other rows at each corner's own conditions (tt, sf
 and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and
 1.89 V). Rows that are not met are listed in signoff/pending with their cause.
@@ -57,8 +57,8 @@ and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and
 | supply_change | at most 12 % | 0.09 to 0.63 % | trim bench |
 | charge_per_cycle | at least 300 fC | 2966 (ss) to 7739 fC | trim bench |
 | array_span | at least 8 | 15.5 to 15.7 (schematic); 11.0 to 11.9 on the extracted ring at tt, ss_cold, ff_hot (signoff/ring.toml) | array bench |
-| startup_one_hot | exactly 1 | 1 at every corner (signoff sim) | startup bench |
-| startup_first_tick | at most 2 periods | 0.57 (ss_cold) to 1.50 (ff_hot), signoff sim | startup bench |
+| startup_one_hot | exactly 1 | 1 at every corner | startup bench |
+| startup_first_tick | at most 2 periods | 0.57 (ss_cold) to 1.50 (ff_hot) | startup bench |
 | jitter (estimate) | at most 500 ppm | 383 fs to 678 ss_cold ppm (not met) | jitter bench |
 | trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench |
 | stage_mismatch | reported | sigma/mean 15.5 % over 20 samples, tt | stage bench |
