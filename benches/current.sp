@@ -3,7 +3,8 @@ Core supply current over whole tick periods
 * current.sp    Supply current of the timer alone after start-up
 * ==============================================================================
 * Codes tc 0, rng 2, fc 105, which the trim bench chose at tt, tied through
-* 10 kohm, so the current is taken at a 10 ms period. It is averaged from
+* 10 kohm. The period here is 9.67 ms at tt against the trim bench's 10.01 ms
+* at the same codes, a difference not yet traced. The current is averaged from
 * the second tick to the third, and the run fails unless every stage charges
 * exactly once in that window. The bound is 17 stage times at 50 times the
 * typical stage time of 2 ms, sized for ss_cold.
