@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/timer.toml
 
-.PHONY: all check-tools layout trim test measure-tests signoff unit unit-corners jitter clean
+.PHONY: all check-tools layout trim test measure-tests signoff unit unit-corners jitter crossings clean
 
 all: test
 
@@ -34,20 +34,32 @@ build/gds/ring.gds: layout/ring.py
 # Main job at the typical corner
 # ------------------------------------------------------------------------------
 
-trim: check-tools
+trim: check-tools layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
-unit: check-tools
+unit: check-tools layout
 	$(SIGNOFF) sim $(CONFIG) unit --corner tt
 
 # charging-path gating figures at every corner; no row judges them
-unit-corners: check-tools
+unit-corners: check-tools layout
 	for corner in tt ss_cold ff_hot sf fs; do \
 	  $(SIGNOFF) sim $(CONFIG) unit --corner $$corner || exit 1; \
 	done
 
-jitter: check-tools
+jitter: check-tools layout
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+
+# The crossings that the specification's ranges allow, outside CI: the
+# shortest bench of the ring (array) and of the handoff, start-up and output
+# buffer (startup), at ff 70 C 1.71 V and with the passives opposite to the
+# transistors. ss 0 C 1.71 V is the ss_cold corner, which CI runs.
+CROSSINGS := benches/crossings.toml
+
+crossings: check-tools layout
+	for bench in array startup; do \
+	  $(SIGNOFF) sim -j 3 --out build/crossings/$$bench $(CROSSINGS) $$bench --corner ss_cold_rc_low,ff_hot_rc_high || exit 1; \
+	  $(SIGNOFF) sim --out build/crossings/$$bench-ff-1v71 $(CROSSINGS) $$bench --corner ff_hot --at vdd=1.71 || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -3,7 +3,8 @@
 # box.py    One-stage temperature box at the flattest TC code
 # ==============================================================================
 #
-# This is the box of one stage on the schematic, not the trimmed timer's period
+# This is the box of stage 0 of the ring as signoff hands it over (the extracted
+# ring once the layout is drawn), not the trimmed timer's period
 # from the trim bench. The same box is first predicted from DC operating points:
 # the node is forced along the ramp, and the stage time is C times the integral
 # of dV / I(V) up to the DC trip point at each temperature.
@@ -43,8 +44,6 @@ BOUND_STAGES   = 10
 STAGE_STEPS    = 500
 
 SOURCE_OHMS    = "10k"
-NODE           = "xone.xs0.x"
-INVERTER       = "xone.xs0.o1"
 
 
 class BoxError(Exception):
@@ -182,11 +181,12 @@ class Stage:
     def dc_deck(self, name, title, runs, cap_temp=None):
         """One node sweep for each (file, temp, codes); optionally the node's C."""
         text = head(title, self.header, self.netlist, self.vdd)
-        text += f"ren vdd en {SOURCE_OHMS}\nvnode {NODE} 0 dc 0 ac 1\n"
-        control = ["set num_threads=1", f"save i(vnode) v({INVERTER})"]
+        node, inverter = trim.stage_nodes(self.netlist)
+        text += f"ren vdd en {SOURCE_OHMS}\nvnode {node} 0 dc 0 ac 1\n"
+        control = ["set num_threads=1", f"save i(vnode) v({inverter})"]
         for file, temp, codes in runs:
             control += [f"option temp={temp}"] + set_codes(codes, self.vdd)
-            control += [f"dc vnode 0 {DC_TOP} {DC_STEP}", f"wrdata {file} i(vnode) v({INVERTER})"]
+            control += [f"dc vnode 0 {DC_TOP} {DC_STEP}", f"wrdata {file} i(vnode) v({inverter})"]
 
         # Only capacitance is left in the imaginary part once the node is
         # forced, so its C is read at half the DC trip point of the last sweep.
@@ -194,7 +194,7 @@ class Stage:
             if runs[-1][1] != cap_temp:
                 raise BoxError(f"the last sweep is at {runs[-1][1]} C, not at {cap_temp} C")
             control += [f"option temp={cap_temp}",
-                        f"meas dc trip_at when v({INVERTER})={BOOST_ONSET * self.vdd} fall=1",
+                        f"meas dc trip_at when v({inverter})={BOOST_ONSET * self.vdd} fall=1",
                         "let node_at = trip_at / 2",
                         "alter vnode dc = $&node_at",
                         f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
@@ -357,7 +357,7 @@ def main():
     except (BoxError, spicerun.RunError, measure.MeasureError, trim.BenchError) as error:
         print(f"box: {error}", file=sys.stderr)
         return 1
-    print("box: one stage on the schematic, not the trimmed timer's period", file=sys.stderr)
+    print("box: stage 0 of the ring as handed over, not the trimmed timer's period", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -2,9 +2,8 @@ Core supply current over whole tick periods
 * ==============================================================================
 * current.sp    Supply current of the timer alone after start-up
 * ==============================================================================
-* Codes tc 0, rng 2, fc 105, which the trim bench chose at tt, tied through
-* 10 kohm. The period here is 9.67 ms at tt against the trim bench's 10.01 ms
-* at the same codes, a difference not yet traced. The current is averaged from
+* Codes tc 0, rng 2, fc 76, which the trim bench chose at tt on the extracted
+* ring (a 9.97 ms period there), tied through 10 kohm. The current is averaged from
 * the second tick to the third, and the run fails unless every stage charges
 * exactly once in that window. The bound is 17 stage times at 50 times the
 * typical stage time of 2 ms, sized for ss_cold.
@@ -16,7 +15,7 @@ rhigh vdd  code_high 10k
 rlow  code_low 0 10k
 
 xtimer vdd 0 code_low code_low code_low code_low code_low code_high code_low
-+ code_high code_low code_low code_high code_low code_high code_high tick timer
++ code_low code_low code_high code_high code_low code_low code_high tick timer
 ctick tick 0 50f
 
 * Gear with trtol 1, as in the start-up bench. The trapezoidal rule rings by
@@ -50,7 +49,8 @@ save v(vdd) i(vsup) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.e
 + @m.xtimer.xring.xs0.xdp.msky130_fd_pr__pfet_01v8[id]
 
 stop when v(tick) > $half_value
-tran 10u $bound_value 0 10u uic
+* The ramps run at 40 us steps between handoffs, as in the trim bench
+tran 10u $bound_value 0 40u uic
 delete all
 stop when v(tick) < $half_value
 resume
@@ -108,7 +108,7 @@ meas tran onset0 when v(xtimer.en0)=$half_value rise=1 td=tick2
 meas tran onset1 when v(xtimer.en1)=$half_value rise=1 td=tick2
 meas tran onset2 when v(xtimer.en2)=$half_value rise=1 td=tick2
 meas tran onset3 when v(xtimer.en3)=$half_value rise=1 td=tick2
-let margin = 10e-6
+let margin = 40e-6
 let held0_end = onset0 - margin
 let held1_end = onset1 - margin
 let held2_end = onset2 - margin

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ringnet  # noqa: E402
 import noise  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -60,15 +61,13 @@ def circuit(header, netlist, vdd):
              "vlow  low  0 0"]
     lines += [f"r{pin:<5} {'high' if level else 'low':<4} {pin:<5} {SOURCE_OHMS:g}" for pin, level in levels.items()]
     lines += ["",
-              "* one stage, charging",
-              "xbias   vdd 0 bias ring_bias",
-              "xdecode vdd 0 rng0 rng1 rng2 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 ring_decode",
-              "xstage  vdd 0 en trip tc0 tc1 tc2 tc3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7",
-              "+ fc0 fc1 fc2 fc3 fc4 fc5 fc6 bias ring_stage",
+              "* stage 0 of the ring with the shared bias and decoder, charging",
+              ringnet.one_stage(netlist),
+              "xstage vdd 0 en trip tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 trim_stage",
               f"ctrip trip 0 {TRIP_LOAD:g}",
               "",
               "* node forced through a sense source, current out as 1 V/A",
-              "vsense xstage.x force 0",
+              f"vsense {ringnet.stage_net(netlist, 'xstage', 'x')} force 0",
               "vforce force 0 dc 0 ac 1",
               "hsense sense 0 vsense 1"]
     return lines
@@ -102,9 +101,9 @@ def noise_deck(header, netlist, vdd, folder, volts, regeneration):
                 "* threshold inverter where regeneration sets in",
                 f"alter vforce dc={regeneration:.6g}",
                 "op",
-                "let inverter_bias = v(xstage.o1)",
+                f"let inverter_bias = v({ringnet.stage_net(netlist, 'xstage', 'o1')})",
                 "print inverter_bias",
-                f"noise v(xstage.o1) vforce dec {PER_DECADE} {INVERTER_SWEEP[0]:g} {INVERTER_SWEEP[1]:g}",
+                f"noise v({ringnet.stage_net(netlist, 'xstage', 'o1')}) vforce dec {PER_DECADE} {INVERTER_SWEEP[0]:g} {INVERTER_SWEEP[1]:g}",
                 f"setplot noise{2 * len(volts) + 1}",
                 f"wrdata {folder / 'inverter.dat'} onoise_spectrum inoise_spectrum",
                 ".endc"]
@@ -133,7 +132,7 @@ def equal_time_points(volts, currents, count):
 def main():
     try:
         figures = run(*spicerun.environment())
-    except (spicerun.RunError, noise.MeasureError) as error:
+    except (spicerun.RunError, noise.MeasureError, ringnet.NetlistError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
     print("# period_ppm and its parts are estimates from .noise and the ramp's slopes")
@@ -146,15 +145,15 @@ def run(folder, header, netlist, vdd):
 
     # I(V) and the trip point, from a DC sweep of the held node
     simulate(sweep_deck(header, netlist, vdd, folder), folder / "sweep.sp")
-    rows = noise.read_columns(folder / "sweep.dat", 2)
-    highest = max(row[2] for row in rows)
+    swept, (sensed, trips) = noise.read_columns(folder / "sweep.dat", 2)
+    highest = max(trips)
     if highest < vdd / 2:
         raise noise.MeasureError(f"trip never passes {vdd / 2:g} V (at most {highest:.3g} V) with the node swept to {vdd:g} V")
-    trip = noise.first_rise([row[0] for row in rows], [row[2] for row in rows], vdd / 2)
+    trip = noise.first_rise(swept, trips, vdd / 2)
     if trip < 10 * SWEEP_STEP:
         raise noise.MeasureError(f"the stage trips at {trip * 1e3:.3g} mV, so it has no ramp to integrate")
-    volts = [row[0] for row in rows if row[0] <= trip]
-    currents = noise.positive([row[1] for row in rows if row[0] <= trip], "the charging current")
+    volts = [volt for volt in swept if volt <= trip]
+    currents = noise.positive([current for volt, current in zip(swept, sensed) if volt <= trip], "the charging current")
 
     # The path is integrated only up to the smallest current. Beyond it the
     # boost carries the inverter's own noise into the node, which the

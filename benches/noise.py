@@ -4,14 +4,14 @@
 
 import math
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, read_columns  # noqa: E402  one column reader for every bench
 
 ELECTRON = 1.602176634e-19
 STAGES   = 5
-
-
-class MeasureError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -227,39 +227,13 @@ def period_ppm(stage_variance, duration, stages=STAGES):
 # ngspice output
 # ------------------------------------------------------------------------------
 
-def read_columns(path, count):
-    """Rows of a wrdata file, with the repeated scale columns dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2 * count:
-            raise MeasureError(f"{path}:{number}: expected {2 * count} columns, got {len(words)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        rows.append([values[0]] + values[1::2])
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds {len(rows)} rows")
-    return rows
-
-
 def read_spectrum(path, count=1):
     """Frequencies and noise densities (V/sqrt(Hz)) squared into V^2/Hz."""
-    rows = read_columns(path, count)
-    freqs = [row[0] for row in rows]
+    freqs, densities_by_column = read_columns(path, count)
     if any(high <= low for low, high in zip(freqs, freqs[1:])) or freqs[0] <= 0:
         raise MeasureError(f"{path}: the frequencies are not positive and rising")
     columns = []
-    for column in range(1, count + 1):
-        densities = [row[column] for row in rows]
+    for densities in densities_by_column:
         if any(value < 0 for value in densities):
             raise MeasureError(f"{path}: negative noise density")
         columns.append([value ** 2 for value in densities])

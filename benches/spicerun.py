@@ -33,17 +33,24 @@ def environment():
     return folder, header, netlist, vdd
 
 
-def simulate(lines, deck, sparse=False):
-    """Run one deck in batch mode and return its log, or raise on any failure."""
+def simulate(lines, deck, sparse=False, benign=None):
+    """Run one deck in batch mode and return its log, or raise on any failure.
+
+    benign: a pattern of failure lines that the caller reads for itself, such
+    as a measure that a search expects to miss.
+    """
+    deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text("\n".join(lines) + "\n")
     log = deck.with_suffix(".log")
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=deck.parent)
-    text = log.read_text()
+    text = log.read_text(errors="replace")
     if done.returncode:
         raise RunError(f"ngspice exited with {done.returncode}; see {log}")
-    if failure := FAILURE.search(text):
-        raise RunError(f"ngspice: {failure_line(text, failure)}; see {log}")
+    for failure in FAILURE.finditer(text):
+        line = failure_line(text, failure)
+        if not (benign and re.search(benign, line, re.I)):
+            raise RunError(f"ngspice: {line}; see {log}")
     if sparse and ("Using SPARSE" not in text or "Using KLU" in text):
         raise RunError(f"ngspice did not use its sparse solver, and .noise is not trusted with KLU; see {log}")
     return text
@@ -67,3 +74,8 @@ def printed(text, name):
     if not math.isfinite(value):
         raise RunError(f"{name} is not finite: {found[-1]!r}")
     return value
+
+
+def values(text):
+    """{name: text} of every line 'name = value' in a log, the last one of a name kept."""
+    return {found[1]: found[2] for found in re.finditer(r"(?m)^(\w+)\s+=\s+(\S+)\s*$", text)}

@@ -29,7 +29,7 @@ set bound_value = "$&bound"
 * supply ramp has its own breakpoints.
 set half_value = 0.9
 save v(vdd) v(tick) v(xtimer.en0) v(xtimer.en1) v(xtimer.en2) v(xtimer.en3)
-+ v(xtimer.en4) v(xtimer.xring.xs0.x)
++ v(xtimer.en4)
 
 * ------------------------------------------------------------------------------
 * Run to the second tick
@@ -42,6 +42,19 @@ stop when v(tick) < $half_value
 resume
 delete all
 stop when v(tick) > $half_value
+resume
+
+* en4 drives the tick through the output buffer, whose input switches below
+* half supply, so the tick can cross 0.9 V while en4 is still rising through
+* it (0.88 V at tt on the extracted ring). The run goes on for a tenth of a
+* period, half a stage time, so that the enable's rise is complete when the
+* rises are counted.
+meas tran tick1_at when v(tick)=$half_value rise=1
+let tick2_at = time[length(time) - 1]
+let run_on_to = tick2_at + (tick2_at - tick1_at)/10
+set run_on_value = "$&run_on_to"
+delete all
+stop when time > $run_on_value
 resume
 let ramp = 10e-6
 let half = $half_value

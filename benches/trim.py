@@ -9,10 +9,13 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure
+import measure  # noqa: E402
+import ringnet  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,7 +48,10 @@ STAGE_STEPS    = 500
 COUNT_FULL_S   = 25.5e-3
 SEARCH_PHASES  = 21
 AFTER_DONE     = 3
-BOX_PERIODS    = 3
+# Each box and supply run starts from power-up and measures its first
+# period, from the first tick to the second: every stage has charged once
+# from its held state by then.
+BOX_PERIODS    = 2
 BOX_MARGIN     = 2.0
 
 TIE_OHMS       = "10k"
@@ -54,6 +60,15 @@ EDGE           = "10n"
 # Runs of the whole ring: at the default trapezoidal rule a single step can
 # take a whole handoff and land the latches in another valid state.
 WHOLE_RING     = ".option method=gear trtol=1\n"
+
+# The ramps run at the largest step between handoffs; 40 us instead of 10 us
+# moved the period by 0.15 % at tt, and the handoffs still set the step count
+# (doc/failures.rst 31).
+RING_STEP      = "40u"
+
+# Box and supply runs go in parallel, each ngspice on one thread. Four a
+# corner keeps five corners within the machine's memory.
+WORKERS        = 4
 CAP_FREQUENCY  = 10e3
 
 # The charging path hands over to the boost once the threshold inverter's
@@ -64,18 +79,33 @@ CODE_PINS      = ["tc0", "tc1", "tc2", "tc3", "rng0", "rng1", "rng2",
                   "fc0", "fc1", "fc2", "fc3", "fc4", "fc5", "fc6"]
 ENGINE_PINS    = ["rng2", "rng1", "rng0", "fc6", "fc5", "fc4", "fc3", "fc2", "fc1", "fc0"]
 OTHER_STAGES   = {f"{name}{index}" for name in ("en", "trip") for index in range(1, 5)}
-NODE           = "xone.xs0.x"
-INVERTER       = "xone.xs0.o1"
 
 # A measure that finds no edge reports an error and is handled by its reader.
 # The Icarus shim reports a time reversal when ngspice rejects a step after
 # the Verilog side has advanced. The engine acts only on 100 us clock edges,
 # so a reversal of one step is harmless there.
-BENIGN         = r"measure|meas tran|time reversal .* in Icarus Shim VPI"
+BENIGN         = r"measure|meas tran|time reversal .* in Icarus Shim VPI|Too many iterations without convergence"
+
+# When a stop condition fires on a step whose Newton iterations were being
+# cut back, ngspice names the cut-back instead of the pause. The run goes on
+# from there, so the line is harmless only where the stop's own
+# "simulation interrupted" follows it.
+CUT_BACK       = re.compile(r"Too many iterations without convergence\s*\n\s*tran simulation interrupted")
 
 
 class BenchError(Exception):
     pass
+
+
+def check_cut_backs(log, where):
+    """Fails on a Newton failure that no stop condition interrupted."""
+    if log.count("Too many iterations without convergence") != len(CUT_BACK.findall(log)):
+        raise BenchError(f"ngspice: Newton iterations failed outside a stop; see {where}")
+
+
+def stage_nodes(ring):
+    """The charging node and the threshold inverter's output of stage xone."""
+    return ringnet.stage_net(ring, "xone", "x"), ringnet.stage_net(ring, "xone", "o1")
 
 
 # ------------------------------------------------------------------------------
@@ -94,28 +124,16 @@ class Bench:
         self.walls = {}
 
     def run(self, name, text):
+        """One deck in its own folder; returns the folder and every printed value."""
         folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / f"{name}.sp"
-        deck.write_text(text)
-        log = folder / "ngspice.log"
         started = time.monotonic()
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                  stdout=output, stderr=subprocess.STDOUT)
+        try:
+            log = spicerun.simulate(text.splitlines(), folder / f"{name}.sp", benign=BENIGN)
+        except spicerun.RunError as error:
+            raise BenchError(str(error)) from None
+        check_cut_backs(log, folder)
         self.walls[name] = time.monotonic() - started
-        lines = log.read_text(errors="replace").splitlines()
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-        for line in lines:
-            if "error" in line.lower() and not re.search(BENIGN, line, re.IGNORECASE):
-                raise BenchError(f"ngspice: {line.strip()}; see {log}")
-        values = {}
-        for line in lines:
-            found = re.match(r"^(\w+)\s+=\s+(\S+)\s*$", line)
-            if found:
-                values[found.group(1)] = found.group(2)
-        return folder, values
+        return folder, spicerun.values(log)
 
     def head(self, title):
         return f"{title}\n.include {self.header}\n.include {self.netlist}\n"
@@ -155,35 +173,12 @@ def ties(codes):
     return "\n".join(lines) + "\n"
 
 
-def one_stage(netlist):
-    """Stage 0 of the ring with its shared helpers, as subcircuit trim_stage.
-
-    The ring's own body is reused, less the instances on stages 1 to 4, so
-    the bench follows the ring's inner subcircuits as they are.
-    """
-    lines, body, inside = [], [], False
-    for line in netlist.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", "ring"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and words and not words[0].startswith("*"):
-            if not set(words) & OTHER_STAGES:
-                body.append(line)
-    if not body or not any(words.split()[0] == "xs0" for words in body):
-        raise BenchError(f"no ring with a stage xs0 in {netlist}")
-    ports = " ".join(["vdd", "vss", "en0", "trip0"] + CODE_PINS)
-    return f".subckt trim_stage {ports}\n" + "\n".join(body) + "\n.ends trim_stage\n"
-
-
-def stage_lines(netlist):
-    return one_stage(netlist) + f"""
+def stage_lines(ring):
+    try:
+        body = ringnet.one_stage(ring)
+    except ringnet.NetlistError as error:
+        raise BenchError(str(error)) from None
+    return body + f"""
 xone  vdd 0 en trip {" ".join(CODE_PINS)} trim_stage
 cload trip 0 5f
 """
@@ -252,10 +247,11 @@ def range_step(bench, tc_code):
 
 
 def tc_sweep(bench, rng_code):
-    times = {}
-    for temp in TC_TEMPS:
-        code_list = [{"tc": code, "rng": rng_code, "fc": TC_FC} for code in TC_CODES]
-        times[temp] = stage_times(bench, f"tc_{temp}c_rng{rng_code}", temp, code_list)
+    code_list = [{"tc": code, "rng": rng_code, "fc": TC_FC} for code in TC_CODES]
+    with ThreadPoolExecutor(len(TC_TEMPS)) as pool:
+        runs = {temp: pool.submit(stage_times, bench, f"tc_{temp}c_rng{rng_code}", temp, code_list)
+                for temp in TC_TEMPS}
+        times = {temp: run.result() for temp, run in runs.items()}
     cold, hot = TC_TEMPS
     code, slope = measure.flattest_tc(times[cold], times[hot])
     return code, slope, times
@@ -363,7 +359,7 @@ def search(bench, tc_code):
     control = ["set num_threads=1", f"option temp={SEARCH_TEMP}",
                "save tick done " + " ".join(ENGINE_PINS + enable_nodes()),
                f"stop when v(done) > {half}",
-               f"tran 10u {bound:.6g} 0 10u",
+               f"tran 10u {bound:.6g} 0 {RING_STEP}",
                "let last = length(time) - 1",
                f"let rng_code = {rng_sum}",
                f"let fc_code = {fc_sum}",
@@ -401,7 +397,7 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     text += "ctick tick 0 50f\n"
     text += WHOLE_RING
     control = ["set num_threads=1", f"option temp={temp}", "save tick " + " ".join(enable_nodes()),
-               f"stop when v(tick) > {half}", f"tran 10u {bound:.6g} 0 10u"]
+               f"stop when v(tick) > {half}", f"tran 10u {bound:.6g} 0 {RING_STEP}"]
     control += wait_ticks(BOX_PERIODS - 1, half)
     control += ["wrdata ticks.txt v(tick) " + " ".join(f"v({node})" for node in enable_nodes())]
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
@@ -426,6 +422,7 @@ def charge(bench, codes):
     bound = STAGE_BOUND * STAGE_TIME_S
     step = STAGE_TIME_S / STAGE_STEPS
     body = f"vdd vdd 0 {vdd}\n" + ties(codes) + stage_lines(bench.netlist)
+    node, inverter = stage_nodes(bench.netlist)
 
     text = bench.head(f"Trip point of one stage at {SEARCH_TEMP} C")
     text += body
@@ -433,10 +430,10 @@ def charge(bench, codes):
     text += f""".control
 set num_threads=1
 option temp={SEARCH_TEMP}
-save en trip {NODE} {INVERTER}
+save en trip {node} {inverter}
 stop when v(trip) > {half}
 tran {step:.3g} {bound:.6g} 0 {step:.3g}
-meas tran trip_volts find v({NODE}) when v({INVERTER})={BOOST_ONSET * vdd} fall=1
+meas tran trip_volts find v({node}) when v({inverter})={BOOST_ONSET * vdd} fall=1
 echo "trip_volts = $&trip_volts"
 .endc
 .end
@@ -448,7 +445,7 @@ echo "trip_volts = $&trip_volts"
     # point, so only capacitance sits in the imaginary part of the admittance.
     text = bench.head(f"Charging-node capacitance of one stage at {SEARCH_TEMP} C")
     text += body
-    text += f"ren vdd en {TIE_OHMS}\nvnode {NODE} 0 dc {trip_volts / 2:.6g} ac 1\n"
+    text += f"ren vdd en {TIE_OHMS}\nvnode {node} 0 dc {trip_volts / 2:.6g} ac 1\n"
     text += f""".control
 set num_threads=1
 option temp={SEARCH_TEMP}
@@ -504,21 +501,26 @@ def main():
     # The period moves several times over 0 to 70 C, so each box run's bound
     # follows the TC sweep's charge times at the chosen code, log-interpolated.
     slope = math.log(tc_times[cold][tc_code] / tc_times[hot][tc_code]) / (hot - cold)
-    box = {}
+    # the box run at the search's temperature is also the nominal supply's
+    runs = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for temp in BOX_TEMPS:
+            expected = period * math.exp(slope * (SEARCH_TEMP - temp))
+            runs[("box", temp)] = pool.submit(trimmed_period, bench, f"box_{temp}c", codes, temp, bench.vdd, expected)
+        for vdd in SUPPLIES:
+            if vdd != bench.vdd:
+                name = f"supply_{vdd:.2f}".replace(".", "v")
+                runs[("supply", vdd)] = pool.submit(trimmed_period, bench, name, codes, SEARCH_TEMP, vdd, period)
+        measured = {key: run.result() for key, run in runs.items()}
+
+    box = {temp: measured[("box", temp)] for temp in BOX_TEMPS}
     for temp in BOX_TEMPS:
-        expected = period * math.exp(slope * (SEARCH_TEMP - temp))
-        box[temp] = trimmed_period(bench, f"box_{temp}c", codes, temp, bench.vdd, expected)
         print(f"box_{temp}c_ms = {box[temp] * 1e3:.6g}")
     print(f"drift_ppm_per_c = {measure.drift_ppm_per_c(box):.5g}")
 
-    # the box run at the search's temperature is already the nominal supply's
-    supply = {}
+    supply = {vdd: measured.get(("supply", vdd), box[SEARCH_TEMP]) for vdd in SUPPLIES}
     for vdd in SUPPLIES:
         name = f"supply_{vdd:.2f}".replace(".", "v")
-        if vdd == bench.vdd and SEARCH_TEMP in box:
-            supply[vdd] = box[SEARCH_TEMP]
-        else:
-            supply[vdd] = trimmed_period(bench, name, codes, SEARCH_TEMP, vdd, period)
         print(f"{name}_ms = {supply[vdd] * 1e3:.6g}")
     print(f"supply_change_pct = {measure.supply_change_pct(supply):.4g}")
 

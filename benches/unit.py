@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ringnet  # noqa: E402
 import spicerun  # noqa: E402
 
 RANGE_CODE     = 3
@@ -44,25 +45,28 @@ def falls(current_cold, current_hot):
     return int(current_hot < current_cold)
 
 
-def stage(vdd, tc_net, en_net):
+def stage(ring, vdd, tc_net, en_net):
+    """Stage 0 of the ring with the shared bias and decoder, as instance xstage."""
     rng = [(RANGE_CODE >> bit) & 1 for bit in range(3)]
     fc = [(FREQUENCY_CODE >> bit) & 1 for bit in range(7)]
     levels = " ".join("high" if bit else "low" for bit in rng)
     fcs = " ".join("high" if bit else "low" for bit in fc)
-    return [f"vvdd  vdd  0 {vdd}",
+    return [ringnet.one_stage(ring),
+            f"vvdd  vdd  0 {vdd}",
             f"rhigh vdd  high {SOURCE_OHMS:g}",
             f"rlow  low  0 {SOURCE_OHMS:g}",
-            "xbias   vdd 0 bias ring_bias",
-            f"xdecode vdd 0 {levels} {SELECTS} ring_decode",
-            f"xstage  vdd 0 {en_net} trip {tc_net} {tc_net} {tc_net} {tc_net} {SELECTS}",
-            f"+ {fcs} bias ring_stage",
+            f"xstage vdd 0 {en_net} trip {tc_net} {tc_net} {tc_net} {tc_net} {levels} {fcs} trim_stage",
             "ctrip trip 0 5f"]
+
+
+def netlist_node(ring):
+    return ringnet.stage_net(ring, "xstage", "x")
 
 
 def dc_deck(header, netlist, vdd):
     lines = ["unit: charging path currents and trip point",
              f'.include "{header}"', f'.include "{netlist}"', "",
-             "vtc tc 0 0"] + stage(vdd, "tc", "high") + ["vnode xstage.x 0 0", "",
+             "vtc tc 0 0"] + stage(netlist, vdd, "tc", "high") + [f"vnode {netlist_node(netlist)} 0 0", "",
              ".control", "set num_threads=1", "save v(trip) i(vnode)"]
 
     # trip point against supply, 27 C
@@ -98,7 +102,7 @@ def time_deck(header, netlist, vdd, tc_level):
             f'.include "{header}"', f'.include "{netlist}"', "",
             f"vtc tc 0 {tc_level}",
             f"vrelease release 0 pwl(0 0 10u 0 10.01u {vdd})",
-            f"rrelease release en {SOURCE_OHMS:g}"] + stage(vdd, "tc", "en") + [
+            f"rrelease release en {SOURCE_OHMS:g}"] + stage(netlist, vdd, "tc", "en") + [
             "", ".control", "set num_threads=1", "save v(trip) v(en)",
             "stop when v(trip) > 0.9",
             f"tran 10u {STAGE_BOUND:g} 0 10u",
@@ -144,7 +148,7 @@ def run(folder, header, netlist, vdd):
 def main():
     try:
         figures = run(*spicerun.environment())
-    except spicerun.RunError as error:
+    except (spicerun.RunError, ringnet.NetlistError) as error:
         print(f"unit: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -224,9 +224,11 @@ branch falls with temperature at any corner.
 
 The first build was reviewed against its own CI figures, and the revised
 plan was reviewed again by a reviewer with only the specification and the
-plan. The runs below were made on the schematic with ``signoff sim`` on
-2026-12-23 unless stated, each at the named corner with the row's own
-temperature and supply.
+plan. The runs below were made with ``signoff sim`` on 2026-12-23, each at
+the named corner with the row's own temperature and supply. Runs marked
+schematic came before the ring's layout key was set; runs marked extracted
+simulate Magic's extraction of layout/ring.py, with the handoff, start-up
+and output buffer on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -243,10 +245,11 @@ temperature and supply.
      - Serious
      - Every gate after o1 is starved from the shared bias or closed in the
        loop through the boost (failures 19).
-     - Current bench at tt, at the codes that the trim bench chose there
-       (tc 0, rng 2, fc 105): core_na 4.31 nA, trip_chain_pa 19.4 pA, held
-       stages below 0.001 pA. On the extracted ring, run by hand with
-       the layout key set, 5.71 nA at tc 8, rng 3, fc 64 (failures 28).
+     - Current bench at tt, at the codes that the trim bench chose there.
+       Schematic (tc 0, rng 2, fc 105): core_na 4.31 nA, trip_chain_pa
+       19.4 pA, held stages below 0.001 pA. Extracted (tc 0, rng 2, fc 76,
+       a 9.97 ms period): core_na 3.85 nA, trip_chain_pa 41.0 pA, held
+       stages at most 0.20 pA (failures 32).
    * - B2
      - At sf the weakest range was three times too strong, so the search
        ended at rng 0, fc 127, 24 % short.
@@ -283,26 +286,34 @@ temperature and supply.
      - Serious
      - The bound follows the corner's stage time and the run fails unless
        each enable rises twice before the second tick (failures 10).
-     - Start-up bench: one charging stage and a first tick after 0.68 (tt),
-       0.57 (ss_cold) and 1.50 (ff_hot) periods.
+     - Start-up bench, extracted: one charging stage and ten enable rises
+       at every corner, the first tick after 0.66 (ss_cold) to 1.30
+       (ff_hot) periods (failures 33).
    * - B6
      - Jitter 5,987 ppm at fs and no figure at ss_cold.
      - Serious
      - The comparator's noise is referred through the ramp's slope and the
        sweep starts at 10 uHz. The bench also forced the node from the
        reference's own bias net, which is now a source of its own. The
-       estimate is 383 to 678 ppm at the bench's fixed codes (tc 8, rng 3,
-       fc 64), most of it the threshold inverter's noise (337 to 588 ppm),
-       so the row stays open.
-     - Jitter bench at every corner: tt 541, ss_cold 678, ff_hot 538, sf
-       600, fs 383 ppm.
+       estimate at the bench's fixed codes (tc 8, rng 3, fc 64) is 383 to
+       678 ppm on the schematic and 307 to 612 ppm on the extracted ring,
+       most of it the threshold inverter's noise; ss_cold misses, so the
+       row stays open.
+     - Jitter bench at every corner, extracted: tt 452, ss_cold 612 (512
+       of it the inverter's), ff_hot 383, sf 453, fs 307 ppm. Schematic:
+       tt 541, ss_cold 678, ff_hot 538, sf 600, fs 383 ppm.
    * - B7
      - CI took 32 minutes, set by the search.
      - Serious
      - The reference clock runs inside the engine's tester (failures 27),
        which cut the search at tt from 1016 s to 204 s at the default
        integration. Gear with trtol 1 on every whole-ring run (B4) and the
-       larger array took that back: the search took 21 minutes at tt.
+       larger array took that back: the search took 21 minutes at tt. The
+       whole-ring runs now take a 40 us step between handoffs and chgtol
+       1e-17, and the box and supply runs measure the first period and run
+       four at a time (failures 31). Each handoff still costs about 300 time
+       points, so the search, 22 periods in one run, sets the time:
+       ``make trim`` is not within 10 minutes at tt.
      - Bench times after the table; CI time of the clean-clone run in
        section 6.
    * - B8
@@ -360,7 +371,35 @@ and failed on the start-up bench at sf, whose rise count of ten compared
 unequal as a float; the count is now rounded. That run was stopped during
 its fault runs.
 
-The crossings that the specification's ranges allow (ss at 0 C and 1.71 V,
-ff at 70 C and 1.71 V, and passives opposite to the transistors) have not
-been run on the revised ring. The command benches still carry their own
-ngspice runners and column readers in trim.py and noise.py.
+The crossings that the specification's ranges allow were run once on the
+extracted ring with ``make crossings`` (benches/crossings.toml, signoff
+sim, outside CI): the array bench, the shortest of the ring, and the
+start-up bench, the shortest of the handoff, start-up and output buffer.
+ss at 0 C and 1.71 V is the ss_cold corner, which CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Crossing
+     - Array span
+     - Start-up: charging stages, first tick
+   * - ff, 70 C, 1.71 V
+     - 11.70
+     - 1, 1.34 periods
+   * - ss, 0 C, 1.71 V, res and cap low
+     - 11.75
+     - 1, 0.64 periods
+   * - ff, 70 C, 1.89 V, res and cap high
+     - 12.41
+     - 1, 1.35 periods
+
+At ss with the passives low the start-up bench first lost a handoff with
+chgtol 1e-16; the cause was numerical and chgtol is now 1e-17 (failures 31
+and 34). The trim, current and jitter benches were not run at the
+crossings.
+
+The command benches share one ngspice runner (benches/spicerun.py) and one
+column reader (measure.read_columns); benches/ringnet.py cuts stage 0 out of
+the schematic or the extracted ring for the one-stage runs and finds the
+extracted devices that the current bench probes.

@@ -182,7 +182,7 @@ class Block:
         self.canvas = canvas
         self.cell = canvas.layout.create_cell(name)
         self.bus, self.rows, self.ports = bus, rows, set(ports)
-        self.channels, self.stubs = [], []
+        self.channels, self.stubs, self.cap_channels = [], [], set()
         self.build()
 
     def rect(self, layer, *box):
@@ -244,6 +244,7 @@ class Block:
 
     def cap_row(self, kind, caps, y):
         lower, y = self.channel([net for cap in caps for net in cap.nets.values()], y)
+        self.cap_channels.add(lower)
         base, x = y + 2.0, 0.7
         for cap in caps:
             draw_cap(self.canvas, self.cell, cap.w, x, base + 1.9)
@@ -264,8 +265,25 @@ class Block:
             reach.setdefault(net, set()).add(channel)
         spined = sorted(net for net, channels in reach.items()
                         if len(channels) > 1 or net in self.ports or net in self.bus_y)
-        self.spine_x = {net: rows_right + 0.5 + index * SPINE_PITCH for index, net in enumerate(spined)}
-        self.width = rows_right + 1.0 + len(spined) * SPINE_PITCH
+        # A net that stays among the device rows gets its spine beside its own
+        # pins, so its tracks stay short: a pA node on a track that runs to the
+        # block's edge carries tens of fF from its neighbours. Ports and nets
+        # that reach a capacitor row keep a spine right of the rows.
+        pins = {}
+        for net, pad, _, _ in self.stubs:
+            pins.setdefault(net, []).append((pad[0] + pad[2]) / 2)
+        edge = [net for net in spined if net in self.ports or reach[net] & self.cap_channels]
+        self.spine_x = {net: rows_right + 0.5 + index * SPINE_PITCH for index, net in enumerate(edge)}
+        taken = set()
+        for net in sorted(set(spined) - set(edge), key=lambda name: (sum(pins[name]) / len(pins[name]), name)):
+            slot = round(sum(pins[net]) / len(pins[net]) / SPINE_PITCH)
+            for step in range(1000):
+                trial = slot + (step + 1) // 2 * (1 if step % 2 else -1)
+                if trial >= 1 and trial * SPINE_PITCH < rows_right - 0.5 and trial not in taken:
+                    break
+            taken.add(trial)
+            self.spine_x[net] = trial * SPINE_PITCH
+        self.width = rows_right + 1.0 + len(edge) * SPINE_PITCH
 
         spans = {}
         for net, pad, channel, how in self.stubs:
@@ -286,6 +304,7 @@ class Block:
             track = self.channels[channel][net]
             left, right = min(xs) - 0.2, max(xs) + 0.2
             if net in self.spine_x:
+                left = min(left, self.spine_x[net] - 0.2)
                 right = max(right, self.spine_x[net] + 0.2)
                 via(self.canvas, self.cell, "via2", self.spine_x[net], track)
             self.rect("met2", left, track - TRACK_W / 2, right, track + TRACK_W / 2)

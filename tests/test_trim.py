@@ -67,3 +67,25 @@ def test_settle_that_swings_fails(monkeypatch):
     stand_in(monkeypatch, periods, tc_codes={3: 9, 1: 0})
     with pytest.raises(trim.BenchError, match="did not settle"):
         trim.settle_range(None)
+
+
+# ------------------------------------------------------------------------------
+# Newton cut-backs in a run's log
+# ------------------------------------------------------------------------------
+
+STOPPED = ("18: condition met: stop  when v(done) > 0.9\n"
+           "doAnalyses: Too many iterations without convergence\n\n"
+           "tran simulation interrupted\n")
+ABORTED = ("doAnalyses: Too many iterations without convergence\n"
+           "tran simulation(s) aborted\n")
+
+
+def test_cut_back_at_a_stop_passes():
+    trim.check_cut_backs("Circuit: ring\n" + STOPPED + "Note: done\n", "here")
+
+
+def test_cut_back_without_a_stop_fails_in_either_order():
+    with pytest.raises(trim.BenchError, match="outside a stop"):
+        trim.check_cut_backs(STOPPED + ABORTED, "here")
+    with pytest.raises(trim.BenchError, match="outside a stop"):
+        trim.check_cut_backs(ABORTED + STOPPED, "here")
