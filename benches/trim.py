@@ -78,7 +78,6 @@ BOOST_ONSET    = 0.9
 CODE_PINS      = ["tc0", "tc1", "tc2", "tc3", "rng0", "rng1", "rng2",
                   "fc0", "fc1", "fc2", "fc3", "fc4", "fc5", "fc6"]
 ENGINE_PINS    = ["rng2", "rng1", "rng0", "fc6", "fc5", "fc4", "fc3", "fc2", "fc1", "fc0"]
-OTHER_STAGES   = {f"{name}{index}" for name in ("en", "trip") for index in range(1, 5)}
 
 # A measure that finds no edge reports an error and is handled by its reader.
 # The Icarus shim reports a time reversal when ngspice rejects a step after

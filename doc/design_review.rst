@@ -247,9 +247,10 @@ and output buffer on their schematics.
        loop through the boost (failures 19).
      - Current bench at tt, at the codes that the trim bench chose there.
        Schematic (tc 0, rng 2, fc 105): core_na 4.31 nA, trip_chain_pa
-       19.4 pA, held stages below 0.001 pA. Extracted (tc 0, rng 2, fc 76,
-       a 9.97 ms period): core_na 3.85 nA, trip_chain_pa 41.0 pA, held
-       stages at most 0.20 pA (failures 32).
+       19.4 pA, held stages below 0.001 pA. Extracted, with the larger bias
+       devices (tc 0, rng 2, fc 72, a 10.09 ms period): core_na 3.72 nA,
+       trip_chain_pa 37.4 pA, held stages at most 0.20 pA (failures 32
+       and 35).
    * - B2
      - At sf the weakest range was three times too strong, so the search
        ended at rng 0, fc 127, 24 % short.
@@ -295,13 +296,14 @@ and output buffer on their schematics.
      - The comparator's noise is referred through the ramp's slope and the
        sweep starts at 10 uHz. The bench also forced the node from the
        reference's own bias net, which is now a source of its own. The
-       estimate at the bench's fixed codes (tc 8, rng 3, fc 64) is 383 to
-       678 ppm on the schematic and 307 to 612 ppm on the extracted ring,
-       most of it the threshold inverter's noise; ss_cold misses, so the
-       row stays open.
-     - Jitter bench at every corner, extracted: tt 452, ss_cold 612 (512
-       of it the inverter's), ff_hot 383, sf 453, fs 307 ppm. Schematic:
-       tt 541, ss_cold 678, ff_hot 538, sf 600, fs 383 ppm.
+       estimate at the bench's fixed codes (tc 8, rng 3, fc 64) was 383
+       to 678 ppm on the schematic and 307 to 612 ppm on the extracted
+       ring, most of it the threshold inverter's referred noise, which came
+       from the flicker noise of the minimum-size bias mirror. Those
+       devices now have four times the area (failures 35).
+     - Jitter bench at every corner, extracted, with the larger bias
+       devices: tt 381, ss_cold 443, ff_hot 416, sf 356, fs 204 ppm.
+       Before them: extracted 307 to 612 ppm, schematic 383 to 678 ppm.
    * - B7
      - CI took 32 minutes, set by the search.
      - Serious
@@ -371,8 +373,8 @@ and failed on the start-up bench at sf, whose rise count of ten compared
 unequal as a float; the count is now rounded. That run was stopped during
 its fault runs.
 
-The crossings that the specification's ranges allow were run once on the
-extracted ring with ``make crossings`` (benches/crossings.toml, signoff
+The crossings that the specification's ranges allow were run on the
+extracted ring with the larger bias devices (failures 35) with ``make crossings`` (benches/crossings.toml, signoff
 sim, outside CI): the array bench, the shortest of the ring, and the
 start-up bench, the shortest of the handoff, start-up and output buffer.
 ss at 0 C and 1.71 V is the ss_cold corner, which CI runs.
@@ -385,14 +387,14 @@ ss at 0 C and 1.71 V is the ss_cold corner, which CI runs.
      - Array span
      - Start-up: charging stages, first tick
    * - ff, 70 C, 1.71 V
-     - 11.70
-     - 1, 1.34 periods
+     - 11.72
+     - 1, 1.31 periods
    * - ss, 0 C, 1.71 V, res and cap low
      - 11.75
      - 1, 0.64 periods
    * - ff, 70 C, 1.89 V, res and cap high
-     - 12.41
-     - 1, 1.35 periods
+     - 12.43
+     - 1, 1.32 periods
 
 At ss with the passives low the start-up bench first lost a handoff with
 chgtol 1e-16; the cause was numerical and chgtol is now 1e-17 (failures 31

@@ -335,8 +335,8 @@ BUS = ["vss", "vdd", "bias"] + [f"tc{bit}" for bit in range(4)] + \
 def shared_rows():
     true = {0: "rng0", 1: "rng1", 2: "rng2"}
     false = {0: "r0b", 1: "r1b", 2: "r2b"}
-    n_row, p_row = [T("n", 0.42, 1, "lift", "lift", "vss")], \
-                   [T("p", 0.42, 1, "bias", "bias", "vdd")]
+    n_row, p_row = [T("n", 0.84, 2, "lift", "lift", "vss")], \
+                   [T("p", 0.84, 2, "bias", "bias", "vdd")]
     for bit in range(3):
         n_row.append(T("n", 0.42, 0.5, false[bit], true[bit], "vss"))
         p_row.append(T("p", 0.42, 0.5, false[bit], true[bit], "vdd"))
@@ -373,10 +373,10 @@ def stage_rows():
     n_row += [T("n", 0.42, 1, f"t{bit}", f"tc{bit}", "x") for bit in range(4)]
     p_row = [T("p", 0.42, 0.5, "enb", "en", "vdd"), T("p", 0.42, 1, "rail", "enb", "vdd")]
     p_row += [T("p", 0.42, 1, f"top{index}", f"selb{index}", "rail") for index in range(8)]
-    p_row += [T("p", 0.42, 1, "nbias", "bias", "vdd"), T("p", 0.42, 1, "trip_b", "bias", "vdd"),
+    p_row += [T("p", 0.84, 2, "nbias", "bias", "vdd"), T("p", 0.84, 2, "trip_b", "bias", "vdd"),
               T("p", 0.42, 0.5, "rtn", "en", "vdd"), T("p", 0.42, 0.5, "trip_b", "trip_a", "rtn"),
-              T("p", 0.84, 0.5, "trip", "trip_b", "vdd"), T("p", 0.42, 1, "trip_a", "o1", "vdd"),
-              T("p", 0.42, 1, "o1", "bias", "vdd"), T("p", 0.42, 0.5, "rst", "en", "vdd"),
+              T("p", 0.84, 0.5, "trip", "trip_b", "vdd"), T("p", 0.84, 2, "trip_a", "o1", "vdd"),
+              T("p", 0.84, 2, "o1", "bias", "vdd"), T("p", 0.42, 0.5, "rst", "en", "vdd"),
               T("p", 0.42, 0.5, "o1", "x", "rst"), T("p", 0.42, 1, "bst", "enb", "vdd"),
               T("p", 0.42, 1, "x", "trip_b", "bst")]
     # TC segments, unit copies between dummies

@@ -135,11 +135,12 @@ xdis x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * starved threshold inverter
 * The load mirrors the shared native reference, and the input device sits on
 * one NMOS diode. Both sides are NMOS subthreshold currents, so the trip point
-* tracks process (0.35 V at tt, 0.26 to 0.45 V over the corners at 27 C, box
-* bench). One diode instead of two lowers the trip point, so the native's
+* tracks process (0.34 V at tt and 0.28 V at ss, 27 C, unit bench on the
+* extracted ring). One diode instead of two lowers the trip point, so the native's
 * source is lifted less and its current rises less with temperature.
-xload  o1   bias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2.2 um: two drops make 0.35 V at the mirrored current
+* load: the bias diode's size, for a 1:1 copy and a quarter of its flicker noise
+xload  o1   bias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2.2 um: two drops make 0.34 V at the mirrored current
 xin    o1   x    deg  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
 xdeg   deg  deg  vss  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
 
@@ -165,19 +166,19 @@ xbo  x   trip_b bst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * are cleared in turn once the reset has raised o1.
 
 * sink, a 1:1 copy of the load's bias
-xsbp nbias  bias   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbp nbias  bias   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsbn nbias  nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsk  trip_a nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * first gate, sized as the bias diode so that it fires near o1 = bias
-xop  trip_a o1     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xop  trip_a o1     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * clear while held
 xon  trip_a o1     clr  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoe  clr    enb    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second gate, pulled up by the bias
-xbs  trip_b bias   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbs  trip_b bias   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbn  trip_b trip_a vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * return of trip_b while held
@@ -196,14 +197,16 @@ xde  dclr   enb    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.1
 * Trip-point reference, shared by the five stages
 * ------------------------------------------------------------------------------
 * A native stack with its gate at vss, lifted by one NMOS diode, sinks a few pA
-* (7.6 pA at tt, 27 C) from a PMOS diode. The stages mirror it 1:1.
+* from a PMOS diode. The stages mirror it 1:1. Both diodes, and every device
+* that copies the bias, are 0.84 by 2 um: four times the minimum area, as
+* their flicker noise set the threshold inverter's jitter (failures 35).
 
 .subckt ring_bias vdd vss bias
-xdiode bias bias vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdiode bias bias vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xref1  bias vss  ref1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xref2  ref1 vss  ref2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xref3  ref2 vss  lift vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlift  lift lift vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlift  lift lift vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends ring_bias
 
 * ------------------------------------------------------------------------------
