@@ -345,33 +345,37 @@ and output buffer on their schematics.
      - Not built: the native stays in each stage's charging path.
      - None needed.
 
-Each bench's time at its slowest corner, from the runs above (up to seven
-ngspice runs shared the 8 cores): the trim bench 3211 s at fs, of which the
-search took 1519 s (2528 to 3211 s over the five corners); the start-up
-bench 124 s at ss_cold; the current bench 177 s at tt; the jitter bench
-under 15 s; the array bench 2 s; signoff/ring.toml whole (drc, lvs, pex, the
-array row at three corners and its fault) 11 s. The stage and unit benches
-were not timed in this build.
+Each bench's time at its slowest corner in the clean-clone CI run on
+commit 76d455c (extracted ring; up to 20 ngspice runs shared the 8 cores):
+the trim bench 1874 s at fs, of which the search took 1504 s (1415 to
+1874 s over the five corners); the start-up bench 216 s at ss_cold; the
+current bench 144 s at tt; the unit bench 47 s at ss_cold; the jitter bench
+under 20 s; the array bench a few seconds. The spec check took 1877 s and the
+planted fault 224 s; signoff/ring.toml whole took about 20 s. The whole CI
+run took 2117 s, over its 30-minute aim, and ``make trim`` took 1725 s at
+tt (signoff sim, with the crossings running beside it), over its 10-minute
+aim. The stage bench was not timed.
 
 5. Mismatch against the trim range
 ==================================
 
 The stage bench's 20 samples at tt gave a charge-time sigma over mean of
-15.5 % on the schematic in CI (and 10.0 % on the extracted ring, run by
-hand).
-Three sigma is about 48 %. The ring's period is the sum of five stage
+11.1 % on the extracted ring in the CI run on commit 76d455c (15.5 % on the
+schematic in an earlier CI run). Three sigma is about 33 %. The ring's period is the sum of five stage
 times, so stage-to-stage mismatch averages down, and what remains is trimmed
-as one period. A 48 % shift fits inside the trim: each range step is 1.4 to
+as one period. A 33 % shift fits inside the trim: each range step is 1.4 to
 2.9 times in period at tt, and fc 32 to 127 covers 3.4 to 1, so a period
-that is 48 % long or short still lands in the array one range away.
+that is 33 % long or short still lands in the array one range away.
 
 6. Cases not yet run
 ====================
 
-The clean-clone CI run on commit fb3cdc7 took 2527 s for the timer's rows
-and failed on the start-up bench at sf, whose rise count of ten compared
-unequal as a float; the count is now rounded. That run was stopped during
-its fault runs.
+The clean-clone CI run on commit 76d455c (beside a copy of the shared
+folder, empty HOME) passed in 2117 s: the timer's configuration ended OPEN
+with drift its only open row (24,676 at sf to 48,629 ppm/C at fs, on
+signoff/pending) and the start-up capacitor fault caught by
+startup_first_tick; signoff/ring.toml ended SIGNOFF PASS with its LVS fault
+caught. Every other row printed here was met at every corner it names.
 
 The crossings that the specification's ranges allow were run on the
 extracted ring with the larger bias devices (failures 35) with ``make crossings`` (benches/crossings.toml, signoff

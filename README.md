@@ -39,34 +39,33 @@ stage 4 starts charging, so one period is five stage times.
 
 ## Results
 
-The figures below are from the schematic, except the ring's own array row,
-which is from the extracted layout. They come from the clean-clone CI run of
-2026-12-23 on commit 8b712b3, whose rows ended OPEN with every miss on
-signoff/pending and which then failed on its planted handoff fault (since
-withdrawn, doc/failures.rst 30), and from `signoff sim` runs where stated. The trim rows are taken at 27 C and 1.8 V at
-each process corner, the other rows at each corner's own conditions (tt, sf
-and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and
-1.89 V). Rows that are not met are listed in signoff/pending with their cause.
+The figures below come from the clean-clone CI run of 2026-12-23 on commit
+76d455c, which passed (.ci/run exit 0): signoff/timer.toml ended SIGNOFF OPEN
+with every miss on signoff/pending, and signoff/ring.toml ended SIGNOFF PASS.
+The ring is simulated as Magic's extraction of layout/ring.py; the handoff,
+start-up and output buffer are schematics. The trim rows are taken at 27 C
+and 1.8 V at each process corner, the other rows at each corner's own
+conditions (tt, sf and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V,
+ff_hot at 70 C and 1.89 V). Only SIGNOFF PASS is signed off.
 
-| Row | Limit | Figure | Source |
+| Row | Limit | Figure (extracted ring) | Source |
 |---|---|---|---|
-| function_typical | at most 4 % | 0.11 %, tt | trim bench |
-| period_trimmed | at most 4 % | 0.11 to 0.51 % over the five corners | trim bench |
-| core_current | at most 10 nA | 4.31 nA at tt, at the codes trimmed there (schematic); 5.71 nA at tc 8, rng 3, fc 64 on the extracted ring, run by hand | current bench |
-| drift | at most 1500 ppm/C | 23,300 (sf) to 46,000 (fs) ppm/C (not met; three attempts recorded) | trim bench |
-| supply_change | at most 12 % | 0.09 to 0.63 % | trim bench |
-| charge_per_cycle | at least 300 fC | 2966 (ss) to 7739 fC | trim bench |
-| array_span | at least 8 | 15.5 to 15.7 (schematic); 11.0 to 11.9 on the extracted ring at tt, ss_cold, ff_hot (signoff/ring.toml) | array bench |
+| function_typical | at most 4 % | 0.91 %, tt (rng 2, fc 72) | trim bench |
+| period_trimmed | at most 4 % | 0.002 to 0.91 % over the five corners, fc 39 to 87 | trim bench |
+| core_current | at most 10 nA | 3.72 nA at tt, at the codes trimmed there | current bench |
+| drift | at most 1500 ppm/C | 24,676 (sf) to 48,629 (fs) ppm/C, not met; three attempts recorded | trim bench |
+| supply_change | at most 12 % | 0.045 to 0.41 % | trim bench |
+| charge_per_cycle | at least 300 fC | 3261 (ff_hot) to 7289 fC | trim bench |
+| array_span | at least 8 | 11.7 to 12.5 | array bench |
 | startup_one_hot | exactly 1 | 1 at every corner | startup bench |
-| startup_first_tick | at most 2 periods | 0.57 (ss_cold) to 1.50 (ff_hot) | startup bench |
-| jitter (estimate) | at most 500 ppm | 383 fs to 678 ss_cold ppm (not met) | jitter bench |
-| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | unit bench |
-| stage_mismatch | reported | sigma/mean 15.5 % over 20 samples, tt | stage bench |
+| startup_first_tick | at most 2 periods | 0.64 (ss_cold) to 1.27 (ff_hot) | startup bench |
+| jitter (estimate) | at most 500 ppm | 204 (fs) to 443 (ss_cold) ppm | jitter bench |
+| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.029 V/V | unit bench |
+| stage_mismatch | reported | sigma/mean 11.1 % over 20 samples, tt | stage bench |
 | model_agreement, logic rows | | not built yet | |
 
-The ring is drawn by layout/ring.py (930 by 201 um, 0.187 mm2) and is DRC
-and LVS clean in signoff/ring.toml; the timer's benches still simulate its
-schematic (signoff/pending).
+The ring is drawn by layout/ring.py (782 by 201 um, ring.area_um2 156,580
+in signoff/ring.toml), DRC and LVS clean.
 
 ## Commands
 
@@ -80,8 +79,11 @@ SIGNOFF PASS is signed off.
     make test     # measurement tests, then signoff run on both configurations
 
 `make trim` prints the TC, range and frequency codes it chose and the trimmed
-tick period; it takes about 45 minutes at tt, half of it the on-chip search. `make layout` writes build/gds/ring.gds from layout/ring.py, and
-`make unit-corners` prints the charging-path figures at every corner.
+tick period; it took 29 minutes at tt, 24 of them the on-chip search.
+`make layout` writes build/gds/ring.gds from layout/ring.py,
+`make unit-corners` prints the charging-path figures at every corner, and
+`make crossings` runs the array and start-up benches at the corner crossings
+of benches/crossings.toml (outside CI).
 `.ci/run` installs what it can, prints signoff/pending, and runs `make test`.
 
 ## Layout of the project
