@@ -259,9 +259,11 @@ and output buffer on their schematics.
        array was scaled 3.5 times once the lower trip point shortened the
        stage (failures 26). Every corner's landing range lies between 11 and
        21 ms at fc 127.
-     - Trim bench at every corner (range and fc): 2 and 105 at tt, 3 and 37
-       at ss, 0 and 53 at ff, 0 and 97 at sf, 5 and 107 at fs, each period
-       within 0.44 % of 10 ms with five handoffs.
+     - Trim bench at every corner (range and fc), extracted ring, CI run on
+       commit 76d455c: 2 and 72 at tt, 4 and 65 at ss, 0 and 39 at ff, 0
+       and 87 at sf, 5 and 51 at fs, each period within 0.91 % of 10 ms
+       with five handoffs. (Schematic, earlier CI run on 8b712b3: 2 and
+       105, 3 and 37, 0 and 53, 0 and 97, 5 and 107.)
    * - B3
      - No charging path falls with temperature; the flattest TC code left a
        box of 34,400 to 54,200 ppm/C.
@@ -280,7 +282,8 @@ and output buffer on their schematics.
        gear with trtol 1, and every bench that runs the ring fails on a
        period without exactly five handoffs.
      - Trim bench's supply runs at every corner, with the handoffs of each
-       measured period printed: 0.12 % at sf, five handoffs in
+       measured period printed: 0.045 (sf) to 0.41 % (tt) on the
+       extracted ring in the CI run on commit 76d455c, five handoffs in
        every period at every corner run.
    * - B5
      - Start-up samples missed at ss_cold.

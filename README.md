@@ -79,7 +79,8 @@ SIGNOFF PASS is signed off.
     make test     # measurement tests, then signoff run on both configurations
 
 `make trim` prints the TC, range and frequency codes it chose and the trimmed
-tick period; it took 29 minutes at tt, 24 of them the on-chip search.
+tick period; a `signoff sim` run at tt on 2026-12-23, with the larger bias
+devices, took 29 minutes, 24 of them the on-chip search.
 `make layout` writes build/gds/ring.gds from layout/ring.py,
 `make unit-corners` prints the charging-path figures at every corner, and
 `make crossings` runs the array and start-up benches at the corner crossings
