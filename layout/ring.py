@@ -40,8 +40,8 @@ SPINE_PITCH   = 0.70
 STUB_W        = 0.23
 MARGIN        = 0.50
 CAP_SPACE     = 1.80     # capm to capm, keeps bottom plates 1.2 um apart
-TAP_PITCH     = 12.0
-VIA3_PITCH    = 2.0      # top plate contacts; a dense array only slows extraction     # latch-up: every diffusion within 15 um of a tap
+TAP_PITCH     = 12.0     # latch-up: every diffusion within 15 um of a tap
+VIA3_PITCH    = 2.0      # top plate contacts; a dense array only slows extraction
 
 
 class Canvas:
