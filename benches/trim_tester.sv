@@ -8,7 +8,8 @@ module trim_tester (
     input  logic       tick,
     output logic [2:0] rng,
     output logic [6:0] fc,
-    output logic       done
+    output logic       done,
+    output logic       fail
 );
 
     // The 10 kHz reference, reset and start run in the engine's own time
@@ -40,7 +41,8 @@ module trim_tester (
         .tick    (tick),
         .rng     (rng),
         .fc      (fc),
-        .done    (done)
+        .done    (done),
+        .fail    (fail)
     );
 
 endmodule

@@ -11,23 +11,28 @@ module trim_engine (
     input  logic       tick,
     output logic [2:0] rng,
     output logic [6:0] fc,
-    output logic       done
+    output logic       done,
+    output logic       fail
 );
 
     // -------------------------------------------------------------------------
     // Thresholds
     // -------------------------------------------------------------------------
 
-    localparam logic [7:0] RANGE_MIN_COUNT = 8'd110;
-    localparam logic [7:0] FINE_MAX_COUNT  = 8'd100;
-    localparam logic [7:0] COUNT_FULL      = 8'd255;
+    localparam logic [7:0] RANGE_MIN_COUNT   = 8'd110;
+    localparam logic [7:0] FINE_MAX_COUNT    = 8'd100;
+    localparam logic [7:0] CLOSING_MIN_COUNT = 8'd96;
+    localparam logic [7:0] CLOSING_MAX_COUNT = 8'd104;
+    localparam logic [7:0] COUNT_FULL        = 8'd255;
 
     // Reset and start hold the first trial's code, so the ring never runs
     // at the corner codes (rng 0, fc 0) before the search reaches them.
-    localparam logic [9:0] FIRST_CODE      = {3'b100, 7'h7f};
-    localparam logic [9:0] FIRST_PROBE     = 10'b10_0000_0000;
+    localparam logic [9:0] FIRST_CODE        = {3'b100, 7'h7f};
+    localparam logic [9:0] FIRST_PROBE       = 10'b10_0000_0000;
 
-    typedef enum logic [2:0] {IDLE, ARM, SETTLE, COUNT, FINISHED} state_t;
+    typedef enum logic [2:0] {
+        IDLE, ARM, SETTLE, COUNT, CLOSE_SETTLE, CLOSE_COUNT, FINISHED
+    } state_t;
 
     // -------------------------------------------------------------------------
     // Tick capture
@@ -88,6 +93,8 @@ module trim_engine (
     logic [7:0] measured;
     logic       keep;
     logic [9:0] judged;
+    logic       closing_good;
+    logic       stalled;
 
     assign count_next  = (count == COUNT_FULL) ? COUNT_FULL : count + 8'd1;
     assign timeout     = (count_next == COUNT_FULL) && !tick_rise;
@@ -96,29 +103,43 @@ module trim_engine (
     // A phase that times out is judged as a full count, so a ring that stops
     // ticking reads as too slow rather than hanging the search.
     always_comb begin
-        measured = (state == COUNT && tick_rise) ? count_next : COUNT_FULL;
+        if ((state == COUNT || state == CLOSE_COUNT) && tick_rise)
+            measured = count_next;
+        else
+            measured = COUNT_FULL;
         if (range_trial)
             keep = (measured >= RANGE_MIN_COUNT);
         else
             keep = (measured <= FINE_MAX_COUNT);
-        judged = keep ? code : (code & ~probe);
+        judged       = keep ? code : (code & ~probe);
+        closing_good = (measured >= CLOSING_MIN_COUNT) && (measured <= CLOSING_MAX_COUNT);
     end
 
+    // A saturated count is normal in the range step, where the first trial
+    // of a part that lands at rng 5 or above runs 20 to 60 ms. The longest
+    // fine trial, fc 64 at the chosen range, is about 17 ms, so a fine phase
+    // that times out marks the ring as stalled until the next start. The
+    // closing count, held in count once done, also catches a stall that
+    // recovered in the range step and left the wrong range.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state <= IDLE;
-            code  <= FIRST_CODE;
-            probe <= '0;
-            count <= '0;
-            done  <= 1'b0;
+            state   <= IDLE;
+            code    <= FIRST_CODE;
+            probe   <= '0;
+            count   <= '0;
+            stalled <= 1'b0;
+            done    <= 1'b0;
+            fail    <= 1'b0;
         end else begin
             case (state)
                 IDLE, FINISHED: begin
                     if (start_rise) begin
-                        state <= ARM;
-                        code  <= FIRST_CODE;
-                        count <= '0;
-                        done  <= 1'b0;
+                        state   <= ARM;
+                        code    <= FIRST_CODE;
+                        count   <= '0;
+                        stalled <= 1'b0;
+                        done    <= 1'b0;
+                        fail    <= 1'b0;
                     end
                 end
 
@@ -140,10 +161,11 @@ module trim_engine (
                     end else if (tick_rise || timeout) begin
                         count <= '0;
                         probe <= probe >> 1;
+                        if (timeout && !range_trial)
+                            stalled <= 1'b1;
                         if (probe[0]) begin
-                            state <= FINISHED;
+                            state <= CLOSE_SETTLE;
                             code  <= judged;
-                            done  <= 1'b1;
                         end else begin
                             state <= SETTLE;
                             // fine search starts from fc = 0 once the range is fixed
@@ -152,6 +174,20 @@ module trim_engine (
                             else
                                 code <= judged | (probe >> 1);
                         end
+                    end
+                end
+
+                // closing period at the chosen codes
+                CLOSE_SETTLE, CLOSE_COUNT: begin
+                    count <= count_next;
+                    if (state == CLOSE_SETTLE && tick_rise) begin
+                        state <= CLOSE_COUNT;
+                        count <= '0;
+                    end else if (tick_rise || timeout) begin
+                        state <= FINISHED;
+                        count <= measured;
+                        done  <= 1'b1;
+                        fail  <= stalled || !closing_good;
                     end
                 end
 
