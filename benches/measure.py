@@ -72,19 +72,19 @@ def rising_edges(times, values, level):
     return edges
 
 
-def period_after_done(times, tick, done, level):
-    """Time done rose and the tick period that follows the first tick after it.
+def closing_period(times, tick, done, level):
+    """Time done rose and the tick period just before it.
 
-    done rises a few reference cycles after the tick that set the final code,
-    so the first period after done is the second one under that code.
+    The engine counts its closing period at the chosen codes between the last
+    two tick rises, and raises done a few reference cycles after the second.
     """
     done_edges = rising_edges(times, done, level)
     if not done_edges:
         raise MeasureError("done never rose")
-    ticks = [edge for edge in rising_edges(times, tick, level) if edge > done_edges[0]]
+    ticks = [edge for edge in rising_edges(times, tick, level) if edge < done_edges[0]]
     if len(ticks) < 2:
-        raise MeasureError(f"{len(ticks)} tick rises after done, 2 needed")
-    return done_edges[0], ticks[1] - ticks[0]
+        raise MeasureError(f"{len(ticks)} tick rises before done, 2 needed")
+    return done_edges[0], ticks[-1] - ticks[-2]
 
 
 def handoffs(times, enables, start, stop, level):

@@ -79,9 +79,11 @@ def one_stage(netlist, name="trim_stage"):
     return f".subckt {name} {ports}\n" + "\n".join(kept) + f"\n.ends {name}\n"
 
 
-def stage_net(netlist, instance, net):
-    """The name of stage 0's inner net from outside an instance of one_stage or ring."""
-    return f"{instance}.xs0_{net}" if is_flat(ring_body(netlist)) else f"{instance}.xs0.{net}"
+def stage_net(netlist, instance, net, stage=0):
+    """The name of a stage's inner net from outside an instance of one_stage or ring."""
+    if is_flat(ring_body(netlist)):
+        return f"{instance}.xs{stage}_{net}"
+    return f"{instance}.xs{stage}.{net}"
 
 
 def stage_device(schematic, device):

@@ -46,20 +46,20 @@ STAGE_BOUND    = 200
 # starts, so the step is held to a fraction of a stage time.
 STAGE_STEPS    = 500
 COUNT_FULL_S   = 25.5e-3
-SEARCH_PHASES  = 21
-AFTER_DONE     = 3
-# Each box and supply run starts from power-up and measures its first
-# period, from the first tick to the second: every stage has charged once
-# from its held state by then.
-BOX_PERIODS    = 2
-BOX_MARGIN     = 2.0
+SEARCH_PHASES  = 23
+
+# Each box and supply run starts with stage 4 released and the others held
+# discharged, the state of the ring at a tick, and ends on the next tick.
+BOX_MARGIN     = 4.0
+RUN_ON         = 0.05
 
 TIE_OHMS       = "10k"
 EDGE           = "10n"
 
 # Runs of the whole ring: at the default trapezoidal rule a single step can
-# take a whole handoff and land the latches in another valid state.
-WHOLE_RING     = ".option method=gear trtol=1\n"
+# take a whole handoff and land the latches in another valid state. KLU
+# solves the extracted ring's matrix in three quarters of Sparse's time.
+WHOLE_RING     = ".option method=gear trtol=1 klu\n"
 
 # The ramps run at the largest step between handoffs; 40 us instead of 10 us
 # moved the period by 0.15 % at tt, and the handoffs still set the step count
@@ -291,9 +291,9 @@ def engine_lines(vdd):
 * engine and its tester, with the reference clock inside
 ain [tick] [tick_d] to_logic
 .model to_logic adc_bridge in_low={half} in_high={half} rise_delay=1n fall_delay=1n
-aengine [tick_d] [{engine_out} done_d] engine
+aengine [tick_d] [{engine_out} done_d fail_d] engine
 .model engine d_cosim simulation="ivlng" sim_args=["trim_tester.vvp"] delay=1n
-aout [{engine_out} done_d] [{analog_out} done] to_analog
+aout [{engine_out} done_d fail_d] [{analog_out} done fail] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise={EDGE} t_fall={EDGE}
 
 * code buffers
@@ -301,27 +301,13 @@ aout [{engine_out} done_d] [{analog_out} done] to_analog
 """
 
 
-def wait_ticks(count, half):
-    lines = []
-    for _ in range(count):
-        lines += ["delete all", f"stop when v(tick) < {half}", "resume",
-                  "delete all", f"stop when v(tick) > {half}", "resume"]
-    return lines
-
-
 def enable_nodes():
     return [f"xtimer.en{index}" for index in range(STAGES)]
 
 
-def period_handoffs(name, times, enables, first, second, half):
-    """Enable rises of the period between tick rises first and second.
-
-    en4 drives the tick, so its rise falls a buffer delay before each tick
-    rise. The window is opened a twentieth of a period early (a quarter of a
-    stage time) so that this rise is counted at the period's start.
-    """
-    early = (second - first) / 20
-    counts = measure.handoffs(times, enables, first - early, second - early, half)
+def period_handoffs(name, times, enables, start, stop, half):
+    """Enable rises within [start, stop), which must be one of each."""
+    counts = measure.handoffs(times, enables, start, stop, half)
     print(f"{name} handoffs en0..en4: {' '.join(str(count) for count in counts)}", file=sys.stderr)
     print(f"{name}_handoffs = {sum(counts)}")
     try:
@@ -343,7 +329,7 @@ def search(bench, tc_code):
         raise BenchError(f"iverilog failed: {built.stderr.strip()}")
     (folder / "kit_cells.spice").write_text(bench.kit_cells())
 
-    bound = (SEARCH_PHASES + AFTER_DONE + 1) * COUNT_FULL_S
+    bound = (SEARCH_PHASES + 2) * COUNT_FULL_S
     text = bench.head(f"Trim search at {SEARCH_TEMP} C with the engine")
     text += f".include {ROOT / 'spice' / 'timer.spice'}\n.include kit_cells.spice\n"
     text += f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
@@ -356,29 +342,35 @@ def search(bench, tc_code):
     rng_sum = " + ".join(f"{1 << bit}*(v(rng{bit})[last] gt {half})" for bit in range(3))
     fc_sum = " + ".join(f"{1 << bit}*(v(fc{bit})[last] gt {half})" for bit in range(7))
     control = ["set num_threads=1", f"option temp={SEARCH_TEMP}",
-               "save tick done " + " ".join(ENGINE_PINS + enable_nodes()),
+               "save tick done fail " + " ".join(ENGINE_PINS + enable_nodes()),
                f"stop when v(done) > {half}",
                f"tran 10u {bound:.6g} 0 {RING_STEP}",
                "let last = length(time) - 1",
                f"let rng_code = {rng_sum}",
                f"let fc_code = {fc_sum}",
+               f"let engine_fail = v(fail)[last] gt {half}",
                'echo "rng_code = $&rng_code"',
-               'echo "fc_code = $&fc_code"']
-    control += wait_ticks(2, half)
-    control += ["wrdata search.txt v(tick) v(done) " + " ".join(f"v({node})" for node in enable_nodes())]
+               'echo "fc_code = $&fc_code"',
+               'echo "engine_fail = $&engine_fail"',
+               "wrdata search.txt v(tick) v(done) " + " ".join(f"v({node})" for node in enable_nodes())]
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     folder, values = bench.run("search", text)
 
     times, (tick, done, *enables) = measure.read_columns(folder / "search.txt", 2 + STAGES)
     try:
-        done_at, period = measure.period_after_done(times, tick, done, half)
+        done_at, period = measure.closing_period(times, tick, done, half)
     except measure.MeasureError as error:
         raise BenchError(f"search: {error} within {bound * 1e3:.0f} ms; see {folder}")
-    first, second = [edge for edge in measure.rising_edges(times, tick, half) if edge > done_at][:2]
-    period_handoffs("search", times, enables, first, second, half)
+
+    # en4 drives the tick, so its rise falls a buffer delay before each tick
+    # rise. The window opens a quarter of a stage time early to count it.
+    second = max(edge for edge in measure.rising_edges(times, tick, half) if edge < done_at)
+    early = period / 20
+    period_handoffs("search", times, enables, second - period - early, second - early, half)
     rng_code = int(value(values, "rng_code", "search"))
     fc_code = int(value(values, "fc_code", "search"))
-    return rng_code, fc_code, period, done_at, times[-1]
+    failed = int(value(values, "engine_fail", "search"))
+    return rng_code, fc_code, period, done_at, failed
 
 
 # ------------------------------------------------------------------------------
@@ -386,29 +378,42 @@ def search(bench, tc_code):
 # ------------------------------------------------------------------------------
 
 def trimmed_period(bench, name, codes, temp, vdd, expected):
+    """One period at the trimmed codes, from stage 4's release to the next tick.
+
+    The operating point holds en4 high and stage 4's node at 0 V, so the run
+    starts where a tick leaves the ring. The first tick rise then ends one
+    period, less the output buffer's few ns. The buffer's input switches
+    below half supply, so the run goes on for a twentieth of the period to
+    see en4's rise through 0.9 V as well.
+    """
     half = vdd / 2
-    bound = (BOX_PERIODS + 1) * BOX_MARGIN * expected
+    bound = BOX_MARGIN * expected
+    node = ringnet.stage_net(bench.netlist, "xtimer.xring", "x", STAGES - 1)
     text = bench.head(f"Timer at the trimmed codes, {temp} C, {vdd} V")
     text += f".include {ROOT / 'spice' / 'timer.spice'}\n"
-    text += f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
+    text += f"vdd vdd 0 {vdd}\n"
     text += ties(codes)
     text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
     text += "ctick tick 0 50f\n"
     text += WHOLE_RING
+    text += "".join(f".ic v({enable})={vdd if index == STAGES - 1 else 0}\n"
+                    for index, enable in enumerate(enable_nodes()))
+    text += f".ic v({node})=0\n"
     control = ["set num_threads=1", f"option temp={temp}", "save tick " + " ".join(enable_nodes()),
-               f"stop when v(tick) > {half}", f"tran 10u {bound:.6g} 0 {RING_STEP}"]
-    control += wait_ticks(BOX_PERIODS - 1, half)
-    control += ["wrdata ticks.txt v(tick) " + " ".join(f"v({node})" for node in enable_nodes())]
+               f"stop when v(tick) < {half}", f"tran 10u {bound:.6g} 0 {RING_STEP}",
+               "delete all", f"stop when v(tick) > {half}", "resume",
+               f"let run_on_to = time[length(time) - 1] * (1 + {RUN_ON})",
+               'set run_on_value = "$&run_on_to"',
+               "delete all", "stop when time > $run_on_value", "resume",
+               "wrdata ticks.txt v(tick) " + " ".join(f"v({node})" for node in enable_nodes())]
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     folder, _ = bench.run(name, text)
     times, (tick, *enables) = measure.read_columns(folder / "ticks.txt", 1 + STAGES)
     edges = measure.rising_edges(times, tick, half)
-    if len(edges) < BOX_PERIODS:
-        raise BenchError(f"{name}: {len(edges)} tick rises within {bound * 1e3:.0f} ms, "
-                         f"{BOX_PERIODS} needed; see {folder}")
-    first, second = edges[BOX_PERIODS - 2], edges[BOX_PERIODS - 1]
-    period_handoffs(name, times, enables, first, second, half)
-    return second - first
+    if not edges:
+        raise BenchError(f"{name}: no tick rise within {bound * 1e3:.0f} ms; see {folder}")
+    period_handoffs(name, times, enables, 0.0, edges[0] * (1 + RUN_ON), half)
+    return edges[0]
 
 
 # ------------------------------------------------------------------------------
@@ -483,15 +488,18 @@ def main():
 
     print(f"tc_sweep_range = {swept}")
 
-    rng_code, fc_code, period, done_at, ran = search(bench, tc_code)
+    rng_code, fc_code, period, done_at, failed = search(bench, tc_code)
     print(f"rng_code = {rng_code}")
     print(f"fc_code = {fc_code}")
+    print(f"engine_fail = {failed}")
     print(f"done_ms = {done_at * 1e3:.4f}")
-    print(f"search_ran_ms = {ran * 1e3:.4f}")
     print(f"period_ms = {period * 1e3:.6g}")
     print(f"period_signed_pct = {measure.period_signed_pct(period):.4g}")
     print(f"period_error_pct = {measure.period_error_pct(period):.4g}")
     print(f"TC sweep at range {swept}, search at range {rng_code}", file=sys.stderr)
+    if failed:
+        raise BenchError("the engine raised fail: a fine-search phase timed out or the closing "
+                         "count lay outside 96 to 104, so no code is fit for fusing")
     if rng_code != swept:
         raise BenchError(f"the search landed on range {rng_code} but the TC code was picked "
                          f"at range {swept}, so every temperature figure would be void")

@@ -15,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ------------------------------------------------------------------------------
-# Edges and the period after done
+# Edges and the closing period
 # ------------------------------------------------------------------------------
 
 def test_rising_edge_is_interpolated():
@@ -28,23 +28,24 @@ def test_falling_edge_is_not_a_rise():
     assert measure.rising_edges([0.0, 1.0, 2.0], [1.8, 0.0, 0.0], 0.9) == []
 
 
-def test_period_after_done_known_answer():
+def test_closing_period_known_answer():
+    # ticks at 1.0, 11.0, 21.5 and 31.7 ms, done at 11.3 ms
     times, (tick, done) = measure.read_columns(CASES / "trim_search.txt", 2)
-    done_at, period = measure.period_after_done(times, tick, done, 0.9)
+    done_at, period = measure.closing_period(times, tick, done, 0.9)
     assert done_at == pytest.approx(11.3e-3, abs=1e-8)
-    assert period == pytest.approx(10.2e-3, rel=1e-9)
+    assert period == pytest.approx(10.0e-3, rel=1e-6)
 
 
-def test_period_after_done_needs_two_ticks():
-    times, (tick, done) = measure.read_columns(CASES / "trim_search_one_tick.txt", 2)
-    with pytest.raises(measure.MeasureError, match="tick rises after done"):
-        measure.period_after_done(times, tick, done, 0.9)
+def test_closing_period_needs_two_ticks_before_done():
+    times, (tick, done) = measure.read_columns(CASES / "trim_closing_one_tick.txt", 2)
+    with pytest.raises(measure.MeasureError, match="1 tick rises before done"):
+        measure.closing_period(times, tick, done, 0.9)
 
 
 def test_done_that_never_rose_fails():
     times, (tick, done) = measure.read_columns(CASES / "trim_search.txt", 2)
     with pytest.raises(measure.MeasureError, match="done never rose"):
-        measure.period_after_done(times, tick, [0.0] * len(done), 0.9)
+        measure.closing_period(times, tick, [0.0] * len(done), 0.9)
 
 
 def test_garbled_file_fails():

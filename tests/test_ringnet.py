@@ -43,6 +43,8 @@ def test_stage_ports_lead_with_supply_enable_and_trip():
 def test_stage_net_names_follow_the_form():
     assert ringnet.stage_net(FLAT, "xone", "x") == "xone.xs0_x"
     assert ringnet.stage_net(HIERARCHICAL, "xone", "x") == "xone.xs0.x"
+    assert ringnet.stage_net(FLAT, "xtimer.xring", "x", 4) == "xtimer.xring.xs4_x"
+    assert ringnet.stage_net(HIERARCHICAL, "xtimer.xring", "x", 4) == "xtimer.xring.xs4.x"
 
 
 def test_flat_device_found_by_its_connections_in_either_channel_order():
