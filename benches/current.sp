@@ -21,7 +21,7 @@ ctick tick 0 50f
 * Gear with trtol 1, as in the start-up bench. The trapezoidal rule rings by
 * about 1 mV on every node at 10 us steps, and a device with its channel on
 * and no drain bias then reads tens of nA in the device currents below.
-.option method=gear trtol=1
+.option method=gear trtol=1 klu
 
 .control
 set num_threads=1

@@ -12,8 +12,12 @@ Wake-up timer design review
 The architecture was reviewed before design by reviewers who had only the
 specification and the architecture. Each finding below gives the failing case, its
 severity, the fix or the reason for none, and the run that covers it. Runs
-named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
-27 C unless stated; whole-corner figures come from CI's ``signoff run``.
+named as ``signoff sim ... BENCH`` were run at tt, 1.8 V, 27 C unless
+stated. Each row gives the present build's figure with its run, and the
+first build's figure only where it explains the fix. The unit bench figures
+come from ``signoff sim -j 5 signoff/timer.toml unit`` at every corner on
+commit 6054dca (2026-12-23, extracted ring, the ring unchanged since commit
+76d455c); whole-corner trim figures come from the CI run on commit 76d455c.
 
 .. list-table::
    :header-rows: 1
@@ -28,31 +32,33 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
      - A linear 7-bit array (3.4 to 1 usable) cannot cover a charging current
        that spans about 0.15 to 5 times typical over the corners.
      - Serious
-     - A coarse range selects 1 to 128 native units (rng, widened to 3 bits,
-       see S2), C0 = 8 Cu. The measured spread is wider than the review's
-       estimate: one 0.42 um native stack at 0.75 V carries 1.8 pA at fs,
-       64 pA at tt and 1.6 nA at sf, and at sf even range 0 is about three
-       times too strong, so the period cannot be trimmed there yet. The PMOS
-       TC segments hang on the stage rail and are not scaled with the range,
-       so the ratio the TC sweep picks at range 3 changes when the search
-       moves the range.
-     - ``make unit-corners`` (I(0), I(Vtrip), stage time at TC 0 and 15 at
-       every corner, recorded in section 3; no row judges these figures, so
-       CI does not run it); the trim bench prints the range and code it lands
-       on at every corner in CI.
+     - A coarse range code (rng, 3 bits, see S2) selects one of eight
+       native stacks, and C0 = 8 Cu. The spread is wider than the review's
+       estimate, so the weak ranges are long stacks of wider natives
+       (failures 22). Every corner now lands inside the array: the search
+       ended at rng 2 and fc 72 at tt, 4 and 65 at ss, 0 and 39 at ff, 0
+       and 87 at sf, 5 and 51 at fs, each within 0.91 % of 10 ms (extracted
+       ring). In the first build range 0 was three times too strong at sf,
+       which left sf 24.2 % short. The PMOS TC segments are shared by every
+       range and not scaled with it, so the TC sweep runs at the range that
+       the range step finds (B10).
+     - Trim bench at every corner in the CI run on commit 76d455c;
+       ``make unit-corners`` for the charging currents (section 3).
    * - R2
      - The native at Vgs = 0 sits in subthreshold, so its current may rise
        with temperature and no TC code flattens the period.
      - Serious
-     - Measured: it does. At 90 % of the trip point the native branch rises
-       from 319 pA at 0 C to 967 pA at 27 C and 3.68 nA at 70 C, and the PMOS
-       branch from 94 pA to 839 pA and 11.6 nA (tt). Neither branch falls with
-       temperature (``native_falls_with_temperature = 0``,
-       ``pmos_falls_with_temperature = 0``). Attempt (a), the flattest TC
-       code, leaves a stage time that changes 17 to 1 over 0 to 70 C. The
-       trip point now rises with temperature (0.698 V at 0 C, 0.743 V at 70 C),
-       a vss-referred first step towards attempt (b). The drift row stays
-       open.
+     - Measured: it does, at every corner. At 90 % of the trip point at
+       tt the native branch rises from 2.09 nA at 0 C to 15.9 nA at 70 C
+       (7.6 times) and the PMOS branch from 0.24 nA to 21.7 nA
+       (``native_falls_with_temperature = 0`` and
+       ``pmos_falls_with_temperature = 0`` at all five corners). The trip
+       point is 0.337, 0.342 and 0.353 V at 0, 27 and 70 C. The first
+       build's trip point near 0.7 V lifted the native's source further,
+       and its native branch rose 12 times. Three drift attempts are
+       recorded (failures 13 to 15), and the drift row is marked out of
+       reach in the locked limits with a best figure of 24,676 (sf) to
+       48,629 (fs) ppm/C.
      - ``signoff sim signoff/timer.toml unit`` prints each branch at 0, 27 and
        70 C at 0, 50 and 90 % of the trip point; the trim bench prints the
        charge time at 0 and 70 C for every TC code.
@@ -80,10 +86,11 @@ named as ``signoff sim ... BENCH`` were run on the schematic at tt, 1.8 V,
      - A ratioed inverter's trip point moves about 0.34 V/V, which alone
        breaks the supply row.
      - Serious
-     - The trip point is set by an NMOS input on two NMOS diodes with a
-       mirrored native-reference load. It measured 0.7125 V at 1.71, 1.8
-       and 1.89 V alike at tt, and moved at most 0.028 V/V at the other
-       corners, against a target of 0.08 V/V.
+     - The trip point is set by an NMOS input on one NMOS diode with a
+       mirrored native-reference load. It measured 0.3425 V at 1.71, 1.8
+       and 1.89 V alike at tt, and moved at most 0.029 V/V (ss_cold) at the
+       other corners, against a target of 0.08 V/V. The first build had two
+       diodes and a trip point of 0.7125 V.
      - ``signoff sim signoff/timer.toml unit`` prints trip_v_1710mv,
        trip_v_1800mv, trip_v_1890mv (the 5 mV sweep step resolves no change
        at tt); the trim bench prints
@@ -147,32 +154,34 @@ Two further cases were found by reading the architecture. Both held for it.
      - Drift attempt (b) with a trip point of VDD - abs(Vtp) follows the
        supply at about 1 V/V, about 40 % of period over the supply range.
      - Serious
-     - The trip point is vss-referred (NMOS input on NMOS diodes, mirrored
-       NMOS-leakage load). It rises about 0.6 mV/C and moves at most 0.028 V/V with supply.
-       Its rise is far too small to offset the currents' rise, so the drift
-       row stays open.
+     - The trip point is vss-referred (NMOS input on an NMOS diode, mirrored
+       NMOS-leakage load). It rises 0.14 (ff_hot, sf) to 0.57 (fs) mV/C over
+       0 to 70 C and moves at most 0.029 V/V with supply. Its rise is far
+       too small to offset the currents' rise, and the drift row is out of
+       reach (R2).
      - The project's row trip_supply_slope (unit bench, at most 0.08 V/V in
-       magnitude at every corner, -0.028 V/V at worst); trip_v_0c,
+       magnitude at every corner, -0.029 V/V at ss_cold); trip_v_0c,
        trip_v_27c and trip_v_70c print beside it.
    * - S2
      - Four ranges of 1, 2, 4 and 8 units do not hold the corner spread.
      - Serious
-     - rng is three bits wide in the ring, timer and engine, 1 to 128 units,
-       with typical at 8 units and the range search starting from the top
-       bit. The measured spread is wider still (R1), so sf stays open.
-     - The trim bench's range and code at every corner in CI.
+     - rng is three bits wide in the ring, timer and engine. Its eight
+       native stacks were sized from one-stage charge times at fc 127 at
+       every corner, and the range step starts from the top bit. Every
+       corner lands inside the array, from rng 0 at ff and sf to rng 5 at
+       fs (R1).
+     - The trim bench's range and code at every corner in the CI run on
+       commit 76d455c.
 
 3. Charging-unit runs
 =====================
 
-The table below was recorded from ``make unit-corners`` on the schematic of
-the first build, with two diodes under the threshold inverter's input (a trip
-point near 0.7 V) and the first trip output stage. The trip point is now
-0.26 to 0.45 V over the corners (drift attempt 2, section 4), so these
-currents and stage times describe the first build only. Currents are at 27 C (ss_cold and
-ff_hot at their own 27 C sweep point), with stage 0 at range 3 and fc 64; I(0)
-and I(Vtrip) are read at 0 and 90 % of the trip point. The stage times are at
-each corner's own temperature and supply.
+The table below was recorded from ``signoff sim -j 5 signoff/timer.toml unit``
+at every corner on commit 6054dca (extracted ring, the same figures that
+``make unit-corners`` prints). Stage 0 runs at range 3 and fc 64. I(0) and
+I(Vtrip) are read at 0 and 90 % of the trip point at each corner's 27 C
+sweep point, and the stage times at each corner's own temperature and
+supply.
 
 .. list-table::
    :header-rows: 1
@@ -184,39 +193,41 @@ each corner's own temperature and supply.
      - Stage time, TC 0 / 15 (ms)
      - A branch falls with temperature
    * - tt
-     - 0.698 / 0.713 / 0.743
+     - 0.337 / 0.342 / 0.353
      - 23.8 / 27.3
-     - 0.97 / 1.81
-     - 2.12 / 1.34
+     - 5.25 / 7.09
+     - 1.20 / 0.955
      - no
    * - ss_cold
-     - 0.588 / 0.608 / 0.638
+     - 0.262 / 0.277 / 0.282
      - 7.03 / 7.32
-     - 0.29 / 0.38
-     - 27.0 / 25.5
+     - 1.65 / 1.82
+     - 14.5 / 14.1
      - no
    * - ff_hot
-     - 0.783 / 0.798 / 0.828
+     - 0.397 / 0.402 / 0.408
      - 66.3 / 103.8
-     - 3.13 / 10.7
-     - 0.179 / 0.038
+     - 14.9 / 32.3
+     - 0.132 / 0.033
      - no
    * - sf
-     - 0.808 / 0.823 / 0.853
+     - 0.422 / 0.428 / 0.433
      - 124.8 / 125.1
-     - 7.15 / 7.19
-     - 0.304 / 0.305
+     - 30.2 / 30.3
+     - 0.220 / 0.214
      - no
    * - fs
-     - 0.558 / 0.598 / 0.633
+     - 0.227 / 0.257 / 0.267
      - 2.68 / 24.5
-     - 0.105 / 8.73
-     - 16.3 / 0.647
+     - 0.65 / 15.5
+     - 8.20 / 0.662
      - no
 
-At 90 % of the trip point, from 0 to 70 C, the native branch rises 12 times at
-tt (319 pA to 3.68 nA) and the PMOS branch 124 times (94 pA to 11.6 nA). No
-branch falls with temperature at any corner.
+At 90 % of the trip point, from 0 to 70 C, the native branch rises 7.6
+times at tt (2.09 to 15.9 nA) and the PMOS branch 92 times (0.24 to
+21.7 nA). No branch falls with temperature at any corner. The first build,
+with its trip point near 0.7 V, drew about five times less at the trip point
+(0.97 nA at tt at TC 0) and its native branch rose 12 times.
 
 
 4. Findings on the first build
