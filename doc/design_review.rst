@@ -412,3 +412,174 @@ The command benches share one ngspice runner (benches/spicerun.py) and one
 column reader (measure.read_columns); benches/ringnet.py cuts stage 0 out of
 the schematic or the extracted ring for the one-stage runs and finds the
 extracted devices that the current bench probes.
+
+7. Records behind the failure notes
+===================================
+
+The tables below hold the records that the failure entries of the Wake-up
+timer design notes refer to, each under the title and number of its entry.
+
+7.1 Drift attempt 1 (failures 13)
+---------------------------------
+
+The table below gives attempt 1's one-stage box over 0, 15, 27, 40, 55 and
+70 C at fc 64 and the range nearest a 2 ms stage at 27 C, computed by the box
+bench's DC step (the charging path only, up to the DC trip point) and measured
+by its transient step, from ``benches/box.py`` run by hand at each corner on
+attempt 1's netlist (schematic, 1.8 V) in the runs named.
+
+====== ===== ====== ========== ========== ============================
+Corner Range TC     Computed   Measured   Run
+              code   (ppm/C)    (ppm/C)
+====== ===== ====== ========== ========== ============================
+tt     3     0      33,381     43,651     build/hand/box-a1-tt
+ss     5     0      27,955     47,754     build/hand/box-a1-ss
+ff     0     0      35,330     40,957     build/hand/box-a1-ff
+sf     0     0      29,812     35,235     build/hand/box-a1-sf
+fs     7     0      23,614     54,527     build/hand/box-a1-fs
+====== ===== ====== ========== ========== ============================
+
+7.2 Drift attempt 2, boxes (failures 14)
+----------------------------------------
+
+The table below gives attempt 2's box as predicted before it was built (from
+attempt 1's DC sweeps with the trip point held at 0.35 V at every temperature,
+at attempt 1's range and TC code 0), then the box bench's DC step, measured
+box and trip point on the built design, from the box bench runs named, all on
+the schematic at 1.8 V.
+
+====== ========== ===== ========== ========== ========== =========================
+Corner Predicted  Range DC step    Measured   Trip at    Run
+       (ppm/C)          (ppm/C)    (ppm/C)    27 C (V)
+====== ========== ===== ========== ========== ========== =========================
+tt     29,675     0     37,829     46,544     0.354      build/sim/box-a2r-tt
+ss     32,401     3     33,113     47,803     0.290      build/sim/box-a2-ss
+ff     26,819     0     28,210     36,082     0.414      build/sim/box-a2-ff
+sf     21,378     0     23,472     30,473     0.446      build/sim/box-a2-sf
+fs     37,760     4     28,865     49,629     0.257      build/sim/box-a2-fs
+====== ========== ===== ========== ========== ========== =========================
+
+7.3 Drift attempt 2, other rows (failures 14)
+---------------------------------------------
+
+The table below compares the rows that the lower trip point can move, each
+from a bench run on the schematic, with the jitter runs in
+build/sim/jitter-a1-CORNER and build/sim/jitter-a2-CORNER and the other runs
+of attempt 2 named in the last column.
+
+================= ===================== ===================== ========================
+Row               Attempt 1             Attempt 2             Run of attempt 2
+================= ===================== ===================== ========================
+jitter, tt        377 ppm               391 ppm               jitter-a2-tt
+jitter, ss_cold   697 ppm               484 ppm               jitter-a2-ss_cold
+jitter, ff_hot    373 ppm               224 ppm               jitter-a2-ff_hot
+jitter, sf        379 ppm               361 ppm               jitter-a2-sf
+jitter, fs        5,987 ppm             215 ppm               jitter-a2-fs
+charge per cycle  1,917 to 2,676 fC     853 to 1,473 fC       box-a2-CORNER
+trip supply slope 0 V/V                 0 V/V at every corner unit-a2-CORNER
+startup, tt       met                   met (0.77 periods)    startup-a2-tt
+core current, tt  337 nA                4,337 nA              current-a2-tt
+================= ===================== ===================== ========================
+
+7.4 Drift attempt 3, required trip point (failures 15)
+------------------------------------------------------
+
+The table below gives the trip point that holds the stage time constant for a
+0.35 V trip point at 27 C, computed from attempt 1's DC sweeps at tt, range 3
+and TC code 0 before attempt 3 was drawn.
+
+=========== ===== ===== ===== ===== ===== =====
+Temperature 0 C   15 C  27 C  40 C  55 C  70 C
+=========== ===== ===== ===== ===== ===== =====
+Trip (V)    0.226 0.293 0.350 0.414 0.491 0.569
+=========== ===== ===== ===== ===== ===== =====
+
+7.5 Drift attempt 3, other corners (failures 15)
+------------------------------------------------
+
+The table below gives the result of attempt 3's threshold inverter at the
+corners other than tt, from the box bench runs in build/sim/ named in its last
+column.
+
+====== ============================================================ ================
+Corner Result                                                       Run (build/sim/)
+====== ============================================================ ================
+ss     DC trip point 0.054 V at 27 C, no range tripped in transient box-a3-ss
+ff     DC trip point 0.89 V at 0 C, 0.98 V at 27 C, none at 70 C    box-a3-ff
+sf     o1 already low with the node at 0 V                          box-a3-sf
+fs     o1 still high with the node at 1.0 V                         box-a3-fs
+====== ============================================================ ================
+
+7.6 Trip chain currents (failures 19)
+-------------------------------------
+
+The table below gives the current bench's figures for the trip chain of
+failures 19 on the schematic, each from ``signoff sim`` of the current bench
+at the corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - core_na
+     - trip_chain_pa
+     - charging_stage_pa
+   * - tt, 1.8 V, 27 C
+     - 2.63
+     - 21.6
+     - 2228
+   * - ss_cold, 1.71 V, 0 C
+     - 0.239
+     - 1.17
+     - 136
+   * - ff_hot, 1.89 V, 70 C
+     - 66.5
+     - 530
+     - 61100
+
+7.7 Supply runs at ss in gear (failures 20)
+-------------------------------------------
+
+The table below gives the period, the time both enables were high at a handoff
+and the highest restart output at each supply, from the trim bench's supply
+deck at ss, 27 C, tc 0, rng 5 and fc 63, run with ``method=gear trtol=1`` on
+the schematic with the trip chain of failures 19, each over five periods with
+five handoffs in every one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Period
+     - Both enables high at a handoff
+     - Restart output, highest
+   * - 1.71 V
+     - 7.405 ms
+     - 1.8 to 2.6 ns
+     - 10 mV
+   * - 1.8 V
+     - 7.450 ms
+     - 1.4 to 2.2 ns
+     - 11 mV
+   * - 1.89 V
+     - 7.485 ms
+     - 1.2 to 1.9 ns
+     - 12 mV
+
+7.8 Range periods (failures 22)
+-------------------------------
+
+The table below gives the ring's period in ms, taken as five one-stage charge
+times at fc 127 and tc 0, 27 C and 1.8 V, for ranges 0 to 7 from one-stage
+transient runs of the schematic, with each corner's landing range in italics
+and range 7 read at fs only, in its final width.
+
+======  =======  =======  =======  =======  =======  =======  =======  =======
+Corner  0        1        2        3        4        5        6        7
+======  =======  =======  =======  =======  =======  =======  =======  =======
+sf      *22.3*   7.0      3.8      2.5      1.6      1.1      0.73
+ff      48.5     *15.1*   8.2      5.4      3.8      2.5      1.6
+tt      177      45.6     29.3     *16.8*   9.2      5.6      3.4
+ss                                 52.3     21.6     *12.3*   7.4
+fs                                 129      61       31       *17.7*   9.0
+======  =======  =======  =======  =======  =======  =======  =======  =======
