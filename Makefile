@@ -68,8 +68,11 @@ crossings: check-tools layout
 measure-tests: check-tools
 	$(PYTHON) -m pytest -q tests
 
+# signoff 1.6c stops its spec check at the drift row (signoff/pending), so
+# the stand-in judges the rows and the fault that it leaves unjudged.
 signoff: check-tools layout
 	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) signoff/standin.py $(CONFIG) build/signoff/timer signoff/pending
 	$(SIGNOFF) run signoff/ring.toml
 
 test: measure-tests signoff

@@ -127,7 +127,8 @@ commit 6054dca (2026-12-23, extracted ring, the ring unchanged since commit
        corner, timed with ``signoff sim -j 1`` one corner at a time:
        startup 143 s (ss_cold, with gear at trtol 1), stage 49 s (tt, the
        only corner of its mismatch row), unit 36 s (tt), current 21 s (tt,
-       its only corner), jitter 11 s (fs), array 2.3 s (fs).
+       its only corner), jitter 11 s (fs), array 2.3 s (fs). These are the
+       first build's times; the present cost is in section 8.
    * - R9
      - Run lengths sized at typical end before done at slow corners.
      - Serious
@@ -230,12 +231,14 @@ with its trip point near 0.7 V, drew about five times less at the trip point
 (0.97 nA at tt at TC 0) and its native branch rose 12 times.
 
 
-4. Findings on the first build
-==============================
+4. Findings on the first build and the drawn ring
+=================================================
 
 The first build was reviewed against its own CI figures, and the revised
-plan was reviewed again by a reviewer with only the specification and the
-plan. The runs below were made with ``signoff sim`` on 2026-12-23, each at
+architecture was reviewed again by a reviewer with only the specification and the
+architecture (B1 to B11). The drawn ring was then reviewed against a clean clone's
+CI run, and the architecture of the parts still to build once more (C1 to C6). The
+runs below were made with ``signoff sim`` on 2026-12-23, each at
 the named corner with the row's own temperature and supply. Runs marked
 schematic came before the ring's layout key was set; runs marked extracted
 simulate Magic's extraction of layout/ring.py, with the handoff, start-up
@@ -282,7 +285,8 @@ and output buffer on their schematics.
      - None within the specified path. Three attempts are recorded with their
        computed and measured boxes at every corner (failures 13 to 15); the
        best worst-corner figure is 49,629 ppm/C (attempt 2, kept for its
-       lower jitter). The row stays open for the lock to mark out of reach.
+       lower jitter). The locked limits now mark the row out of reach, and
+       it stays on signoff/pending with its best figure.
      - Box bench (one stage, schematic) at every corner for each attempt;
        the trim bench's box at every corner in CI.
    * - B4
@@ -329,9 +333,10 @@ and output buffer on their schematics.
        1e-17, and the box and supply runs measure the first period and run
        four at a time (failures 31). Each handoff still costs about 300 time
        points, so the search, 22 periods in one run, sets the time:
-       ``make trim`` is not within 10 minutes at tt.
+       ``make trim`` is not within 10 minutes at tt. The cost was cut again
+       under C3.
      - Bench times after the table; CI time of the clean-clone run in
-       section 6.
+       section 6; the present cost in section 8.
    * - B8
      - The empty-ring restart might fire during a slow handoff.
      - Serious
@@ -358,6 +363,67 @@ and output buffer on their schematics.
      - Serious
      - Not built: the native stays in each stage's charging path.
      - None needed.
+   * - C1
+     - A ring that stops ticking during the search ends with done raised and
+       a code far from 10 ms, and nothing tells the tester. A saturated count
+       alone cannot be the flag, as a part that lands at rng 5 or above
+       saturates its first range trial.
+     - Serious
+     - After the fine search the engine counts one closing period at the
+       chosen codes and raises ``fail`` beside done when a fine-search phase
+       ended on the saturated count or the closing count lies outside 96 to
+       104. fail is held until the next start. The trim bench reads fail and
+       measures the trimmed period over the closing period, and fails when
+       fail is high.
+     - ``python3 -m pytest tests/test_engine.py`` (28 cases: the tick
+       stopped in the range step, stopped in the fine search, stopped for one
+       range period and recovered, each with fail high; normal parts landing
+       at rng 0, 3, 6 and 7 with range steps of 1.4, 2.0 and 2.9, with fail
+       low); the trim bench at tt, ``signoff sim`` on commit 6054dca:
+       rng 2, fc 72, engine_fail 0, 0.906 %.
+   * - C2
+     - Review rows stated the first build as the present one (trip point near
+       0.7 V, sf not trimmable).
+     - Moderate
+     - R1, R2, R5, S1, S2 and section 3 give the present build with its run,
+       and the first build's figure only where it explains the fix.
+     - Read against the CI run on commit 76d455c and the unit bench at every
+       corner on commit 6054dca (section 3).
+   * - C3
+     - CI cost over its aim: about 360 CPU minutes, past what a 2-core CI
+       machine can run in 120 minutes.
+     - Moderate
+     - KLU on every whole-ring transient, box and supply runs from a released
+       stage 4 instead of from power-up, and the search's measured period
+       taken from the engine's closing period instead of two periods after
+       done. Every row stays at every corner it names and every whole-ring
+       run keeps its handoff count.
+     - Section 8.
+   * - C4
+     - A model stage time integrated to the DC trip point runs 1.5 to 17
+       times short of the transient one.
+     - Serious
+     - Not built yet. The model's entry on signoff/pending carries the fix:
+       the leakage integral ends at the boost's onset and the rest comes from
+       a one-stage transient at two frequency codes, with that boost time
+       printed beside the error at every corner.
+     - None yet (model on signoff/pending).
+   * - C5
+     - A planted fault in spice/ring.spice reaches no bench but LVS, as the
+       benches simulate the extraction.
+     - Moderate
+     - Not built yet. The faults entry on signoff/pending carries the fix:
+       the fault that moves a figure of the model is planted in the ring's
+       drawing with a redraw, or in a schematic block.
+     - None yet (faults on signoff/pending).
+   * - C6
+     - A white jitter term alone gives an Allan deviation known before the
+       run, with no flicker floor.
+     - Moderate
+     - Not built yet. The model's entry on signoff/pending carries the fix:
+       flicker fitted from a .noise sweep down to 0.1 mHz, drawn as seeded
+       processes, and the record states that temperature is held.
+     - None yet (model on signoff/pending).
 
 Each bench's time at its slowest corner in the clean-clone CI run on
 commit 76d455c (extracted ring; up to 20 ngspice runs shared the 8 cores):
@@ -423,6 +489,20 @@ The command benches share one ngspice runner (benches/spicerun.py) and one
 column reader (measure.read_columns); benches/ringnet.py cuts stage 0 out of
 the schematic or the extracted ring for the one-stage runs and finds the
 extracted devices that the current bench probes.
+
+Since the locked limits mark drift out of reach, signoff 1.6c stops its spec
+check at the drift row. It opens each out_of_reach entry as a file, the
+locked entries are text, and the first is too long for a file name (OSError
+36). The rows after drift are measured and written to values.csv, but
+signoff judges none of them, and its faults check will not compare the
+planted fault against a spec check that broke. Both items stand on
+signoff/pending with reasons that start with 'tool:'. signoff/standin.py
+judges the unjudged rows from signoff's values.csv against the locked limits,
+at the number of corners each row names, and the fault from the faulted run's
+report.json (``make signoff``, tests/test_standin.py). Run by hand on the
+build folder of the clean-clone run of commit be424e5, it found every such
+row met and the fault caught by startup_first_tick (67.8 periods at ff_hot,
+four corners outside).
 
 7. Records behind the failure notes
 ===================================
@@ -594,3 +674,103 @@ tt      177      45.6     29.3     *16.8*   9.2      5.6      3.4
 ss                                 52.3     21.6     *12.3*   7.4
 fs                                 129      61       31       *17.7*   9.0
 ======  =======  =======  =======  =======  =======  =======  =======  =======
+
+8. Run cost
+===========
+
+The table below gives each bench's CPU time at its slowest corner before and
+after the cut of C3. Both columns come from a whole ``.ci/run`` on a clean
+clone beside a copy of the shared folder with an empty HOME, on this 8-core
+machine, on 2026-12-23. The CPU time of every ngspice process was read from
+/proc once a second with its run folder, and the whole run's CPU time from
+``/usr/bin/time``. Before is commit 3897c51 (the ring, handoff and start-up as
+now, Sparse, box and supply runs from power-up), run with short experiments
+beside it on the same cores. After is commit be424e5, run alone. Neither run
+reached signoff/ring.toml, because the spec check stopped at the drift row
+(section 6); that configuration took about 20 s in earlier runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Slowest corner
+     - Before (CPU s)
+     - After (CPU s)
+   * - trim, whole bench
+     - fs
+     - 3,741
+     - 2,118
+   * - trim, search alone
+     - ss_cold (before), fs (after)
+     - 2,176
+     - 1,528
+   * - trim, one box or supply run, largest
+     - any
+     - 243
+     - 77
+   * - trim, eight box and supply runs
+     - fs
+     - 1,559
+     - 551
+   * - startup
+     - ss_cold
+     - 336
+     - 236
+   * - current
+     - tt (its only corner)
+     - 231
+     - 161
+   * - stage, 20 samples
+     - tt (its only corner)
+     - 90
+     - 90
+   * - unit
+     - ss_cold
+     - 41
+     - 35
+   * - jitter
+     - fs, ss_cold
+     - 12
+     - 12
+   * - array
+     - ss_cold
+     - 5
+     - 3
+   * - planted fault startup_cap_unit, five corners
+     - all five
+     - 1,148
+     - 819
+
+The whole run took 19,927 CPU s (332 CPU minutes) and 56 min 17 s before,
+and 11,721 CPU s (195 CPU minutes) and 33 min 50 s after. The spec check
+took 1,774 s and the planted fault 249 s of the later run's wall time. The
+whole run is within the 200 CPU minutes that a 2-core machine can run in
+120 minutes, with little margin, but over the 30-minute aim on 8 cores. The
+trim bench's searches take 60 % of the CPU time (7,000 s over the five
+corners), and within each the handoffs take about nine tenths of the time
+points. Each handoff still costs about 500 time points at gear with trtol 1,
+and ``make trim`` takes about 30 minutes at tt (1,864 s in a ``signoff sim``
+run beside the earlier CI run), against its 10-minute aim.
+
+Three changes made the cut, each shown at tt before it went into CI:
+
+- KLU in place of Sparse on every whole-ring transient (trim, start-up and
+  current benches), which solves the same equations. A one-period run at tt
+  took 40 s against 53 s, and its period moved by 0.0015 %. The jitter
+  bench keeps Sparse, as .noise is not trusted with KLU.
+- The box and supply runs start from an operating point with en4 high and
+  stage 4's node at 0 V, the ring's state at a tick, and end on the next
+  tick, instead of running from power-up to the second tick. At tt the
+  period moved from 10.0916 to 10.0857 ms (0.06 %, within the 0.15 % that
+  the 40 us step itself moves it, failures 31) at a third of the CPU time.
+  Each run still counts one rise of every enable.
+- The search stops at done and takes the period of the engine's closing
+  count (the two tick rises before done) in place of the first period after
+  done. Both are the second period under the final codes.
+
+Against the earlier run, every row kept its figure within its own
+resolution at every corner. The codes were the same at four corners and the
+search at sf landed on fc 86 instead of 87, one code, with the period error
+at 0.0094 % against 0.0093 %. The largest changes were drift at fs (48,629
+to 48,308 ppm/C, 0.7 %), supply_change at tt (0.414 to 0.389 %) and the
+start-up figures in their sixth digit.

@@ -28,7 +28,7 @@ subcircuit, and the trim engine is SystemVerilog.
         | startup   |                                 | outbuf    |---> tick
         +-----------+                                 +-----------+
 
-  trim_engine (sky130_fd_sc_hd): clk_ref 10 kHz, tick -> rng[2:0], fc[6:0], done
+  trim_engine (sky130_fd_sc_hd): clk_ref 10 kHz, tick -> rng[2:0], fc[6:0], done, fail
 ```
 
 One stage charges at a time. Its node rises on the leakage of native
@@ -40,9 +40,11 @@ stage 4 starts charging, so one period is five stage times.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-23 on commit
-76d455c, which passed (.ci/run exit 0): signoff/timer.toml ended SIGNOFF OPEN
-with every miss on signoff/pending, and signoff/ring.toml ended SIGNOFF PASS.
-The ring is simulated as Magic's extraction of layout/ring.py; the handoff,
+be424e5. signoff 1.6c stopped its spec check at the drift row, which the
+locked limits mark out of reach (signoff/pending, 'tool:' rows), so the rows
+after drift and the planted fault were judged from signoff's own values.csv
+and report.json by signoff/standin.py, run by hand on that build folder. The
+ring is simulated as Magic's extraction of layout/ring.py; the handoff,
 start-up and output buffer are schematics. The trim rows are taken at 27 C
 and 1.8 V at each process corner, the other rows at each corner's own
 conditions (tt, sf and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V,
@@ -51,11 +53,11 @@ ff_hot at 70 C and 1.89 V). Only SIGNOFF PASS is signed off.
 | Row | Limit | Figure (extracted ring) | Source |
 |---|---|---|---|
 | function_typical | at most 4 % | 0.91 %, tt (rng 2, fc 72) | trim bench |
-| period_trimmed | at most 4 % | 0.002 to 0.91 % over the five corners, fc 39 to 87 | trim bench |
+| period_trimmed | at most 4 % | 0.004 to 0.91 % over the five corners, fc 39 to 86, engine fail low | trim bench |
 | core_current | at most 10 nA | 3.72 nA at tt, at the codes trimmed there | current bench |
-| drift | at most 1500 ppm/C | 24,676 (sf) to 48,629 (fs) ppm/C, not met; three attempts recorded | trim bench |
-| supply_change | at most 12 % | 0.045 to 0.41 % | trim bench |
-| charge_per_cycle | at least 300 fC | 3261 (ff_hot) to 7289 fC | trim bench |
+| drift | at most 1500 ppm/C | 24,685 (sf) to 48,308 (fs) ppm/C, not met; out of reach after three recorded attempts | trim bench |
+| supply_change | at most 12 % | 0.042 to 0.43 % | trim bench |
+| charge_per_cycle | at least 300 fC | 3261 (ff_hot) to 7232 fC | trim bench |
 | array_span | at least 8 | 11.7 to 12.5 | array bench |
 | startup_one_hot | exactly 1 | 1 at every corner | startup bench |
 | startup_first_tick | at most 2 periods | 0.64 (ss_cold) to 1.27 (ff_hot) | startup bench |
@@ -76,11 +78,13 @@ the KLayout Python module (`$PYTHON_EXE`), and the sky130A PDK under
 SIGNOFF PASS is signed off.
 
     make trim     # main job at tt: TC sweep, on-chip search, box, supply sweep
-    make test     # measurement tests, then signoff run on both configurations
+    make test     # measurement tests, signoff run on both configurations, stand-in
 
-`make trim` prints the TC, range and frequency codes it chose and the trimmed
-tick period; a `signoff sim` run at tt on 2026-12-23, with the larger bias
-devices, took 29 minutes, 24 of them the on-chip search.
+`make trim` prints the TC, range and frequency codes it chose, the engine's
+fail flag and the trimmed tick period; a `signoff sim` run at tt on
+2026-12-23 (commit 6054dca, beside a CI run) took 31 minutes, 28 of them the
+on-chip search. The whole CI run took 195 CPU minutes and 34 minutes on 8
+cores (doc/design_review.rst, section 8).
 `make layout` writes build/gds/ring.gds from layout/ring.py,
 `make unit-corners` prints the charging-path figures at every corner, and
 `make crossings` runs the array and start-up benches at the corner crossings
@@ -95,6 +99,6 @@ of benches/crossings.toml (outside CI).
 | benches/ | one deck or script a bench, and the trim engine's tester |
 | rtl/ | trim_engine.sv |
 | layout/ | ring.py, the klayout.db script of the ring |
-| signoff/ | timer.toml with the locked timer.limits.toml, ring.toml for the drawn ring, pending |
+| signoff/ | timer.toml with the locked timer.limits.toml, ring.toml for the drawn ring, pending, standin.py |
 | doc/ | design_review.rst, failures.rst |
 | tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
