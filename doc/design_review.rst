@@ -743,9 +743,14 @@ reached signoff/ring.toml, because the spec check stopped at the drift row
 
 The whole run took 19,927 CPU s (332 CPU minutes) and 56 min 17 s before,
 and 11,721 CPU s (195 CPU minutes) and 33 min 50 s after. The spec check
-took 1,774 s and the planted fault 249 s of the later run's wall time. The
-whole run is within the 200 CPU minutes that a 2-core machine can run in
-120 minutes, with little margin, but over the 30-minute aim on 8 cores. The
+took 1,774 s and the planted fault 249 s of the later run's wall time. A
+second clean-clone run of the same simulations, on commit f47fe08 (which
+added only the stand-in and records), passed (.ci/run exit 0) in 12,690 CPU s
+(211 CPU minutes) and 38 min 33 s, every bench about a tenth slower with
+nothing else on the machine: the search at ss_cold took 1,712 CPU s and the
+trim bench at fs 2,248 CPU s. The cost therefore sits at the 200 CPU minutes
+that a 2-core machine can run in 120 minutes, over it in one of the two runs,
+and over the 30-minute aim on 8 cores. The
 trim bench's searches take 60 % of the CPU time (7,000 s over the five
 corners), and within each the handoffs take about nine tenths of the time
 points. Each handoff still costs about 500 time points at gear with trtol 1,

@@ -83,8 +83,9 @@ SIGNOFF PASS is signed off.
 `make trim` prints the TC, range and frequency codes it chose, the engine's
 fail flag and the trimmed tick period; a `signoff sim` run at tt on
 2026-12-23 (commit 6054dca, beside a CI run) took 31 minutes, 28 of them the
-on-chip search. The whole CI run took 195 CPU minutes and 34 minutes on 8
-cores (doc/design_review.rst, section 8).
+on-chip search. The whole CI run took 195 and 211 CPU minutes, and 34 and 39
+minutes on 8 cores, in two clean-clone runs (doc/design_review.rst,
+section 8).
 `make layout` writes build/gds/ring.gds from layout/ring.py,
 `make unit-corners` prints the charging-path figures at every corner, and
 `make crossings` runs the array and start-up benches at the corner crossings
