@@ -19,7 +19,7 @@ ctick tick 0 50f
 * Gear with trtol 1, because with the defaults a single step of a few us at
 * ss_cold took a whole handoff and left the token in the wrong latch, or a
 * latch balanced at mid level. KLU solves the extracted ring's matrix in
-* three quarters of Sparse's time.
+* about three quarters of Sparse's time.
 .option method=gear trtol=1 klu
 
 .control

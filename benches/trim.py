@@ -58,7 +58,7 @@ EDGE           = "10n"
 
 # Runs of the whole ring: at the default trapezoidal rule a single step can
 # take a whole handoff and land the latches in another valid state. KLU
-# solves the extracted ring's matrix in three quarters of Sparse's time.
+# solves the extracted ring's matrix in about three quarters of Sparse's time.
 WHOLE_RING     = ".option method=gear trtol=1 klu\n"
 
 # The ramps run at the largest step between handoffs; 40 us instead of 10 us
@@ -382,7 +382,7 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
 
     The operating point holds en4 high and stage 4's node at 0 V, so the run
     starts where a tick leaves the ring. The first tick rise then ends one
-    period, less the output buffer's few ns. The buffer's input switches
+    period, plus the output buffer's few ns. The buffer's input switches
     below half supply, so the run goes on for a twentieth of the period to
     see en4's rise through 0.9 V as well.
     """

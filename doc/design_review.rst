@@ -380,7 +380,8 @@ and output buffer on their schematics.
        range period and recovered, each with fail high; normal parts landing
        at rng 0, 3, 6 and 7 with range steps of 1.4, 2.0 and 2.9, with fail
        low); the trim bench at tt, ``signoff sim`` on commit 6054dca:
-       rng 2, fc 72, engine_fail 0, 0.906 %.
+       rng 2, fc 72, engine_fail 0, 0.906 %; engine_fail 0 at all five
+       corners in the clean-clone CI runs on commits be424e5 and f47fe08.
    * - C2
      - Review rows stated the first build as the present one (trip point near
        0.7 V, sf not trimmable).
@@ -753,15 +754,20 @@ that a 2-core machine can run in 120 minutes, over it in one of the two runs,
 and over the 30-minute aim on 8 cores. The
 trim bench's searches take 60 % of the CPU time (7,000 s over the five
 corners), and within each the handoffs take about nine tenths of the time
-points. Each handoff still costs about 500 time points at gear with trtol 1,
+points. Each handoff still costs about 500 time points at gear with trtol 1
+(one handoff at tt in the hand-run deck above),
 and ``make trim`` takes about 30 minutes at tt (1,864 s in a ``signoff sim``
 run beside the earlier CI run), against its 10-minute aim.
 
-Three changes made the cut, each shown at tt before it went into CI:
+Three changes made the cut. The first two were shown at tt before they went
+into CI, in decks run by hand on the extracted ring at the codes trimmed
+there (tc 0, rng 2, fc 72), beside the earlier CI run; the third in the
+trim bench at tt (``signoff sim`` on commit 6054dca, 0.9061 % against the
+earlier run's 0.9073 %):
 
 - KLU in place of Sparse on every whole-ring transient (trim, start-up and
-  current benches), which solves the same equations. A one-period run at tt
-  took 40 s against 53 s, and its period moved by 0.0015 %. The jitter
+  current benches), which solves the same equations. A one-period deck
+  took 40 CPU s against 53 s, and its period moved by 0.0015 %. The jitter
   bench keeps Sparse, as .noise is not trusted with KLU.
 - The box and supply runs start from an operating point with en4 high and
   stage 4's node at 0 V, the ring's state at a tick, and end on the next
@@ -778,4 +784,4 @@ resolution at every corner. The codes were the same at four corners and the
 search at sf landed on fc 86 instead of 87, one code, with the period error
 at 0.0094 % against 0.0093 %. The largest changes were drift at fs (48,629
 to 48,308 ppm/C, 0.7 %), supply_change at tt (0.414 to 0.389 %) and the
-start-up figures in their sixth digit.
+start-up figures in their fourth digit.

@@ -94,7 +94,7 @@ def test_fast_ring_with_short_ticks_reads_as_fast(tmp_path):
     # 60 us pulses between 100 us reference edges: a level sampler sees none
     found = search(tmp_path, 400.0, high_fraction=0.15)
     assert (found.rng, found.fc) == (0, 127)
-    # fail now rises: no code brings a 0.4 ms ring near 100 counts
+    # fail rises: no code brings a 0.4 ms ring near 100 counts
     assert found.closing < 96
     assert (found.done, found.fail) == (1, 1)
 
@@ -102,7 +102,7 @@ def test_fast_ring_with_short_ticks_reads_as_fast(tmp_path):
 def test_slow_ring_reads_as_slow(tmp_path):
     found = search(tmp_path, 30000.0)
     assert (found.rng, found.fc) == (7, 0)
-    # fail now rises: every fine phase saturates on a 30 ms ring
+    # fail rises: every fine phase saturates on a 30 ms ring
     assert found.closing == 255
     assert (found.done, found.fail) == (1, 1)
 
@@ -111,7 +111,7 @@ def test_ring_between_thresholds_reads_as_fast_range_and_slow_fine(tmp_path):
     # 10.5 ms: under the range step's 11 ms, over the fine step's 10 ms
     found = search(tmp_path, 10500.0)
     assert (found.rng, found.fc) == (0, 0)
-    # fail now rises: a closing count of 105 is one over the window
+    # fail rises: a closing count of 105 is one over the window
     assert found.closing == 105
     assert (found.done, found.fail) == (1, 1)
 
