@@ -5,9 +5,11 @@
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 CONFIG  := signoff/timer.toml
 
-.PHONY: all check-tools layout trim test measure-tests signoff unit unit-corners jitter crossings clean
+.PHONY: all check-tools layout trim test measure-tests signoff unit unit-corners jitter crossings logic flow clean
 
 all: test
 
@@ -16,9 +18,10 @@ all: test
 # ------------------------------------------------------------------------------
 
 check-tools:
-	@for tool in ngspice iverilog $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice iverilog vvp openroad yosys $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing OpenROAD flow scripts: FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || { echo "missing Python package: pytest" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
@@ -48,6 +51,16 @@ unit-corners: check-tools layout
 
 jitter: check-tools layout
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+
+# ------------------------------------------------------------------------------
+# Trim engine
+# ------------------------------------------------------------------------------
+
+logic: check-tools
+	$(SIGNOFF) sim --out build/sim/logic $(CONFIG) logic --corner tt
+
+flow: check-tools
+	$(SIGNOFF) sim --out build/sim/flow $(CONFIG) flow --corner tt
 
 # The crossings that the specification's ranges allow, outside CI: the
 # shortest bench of the ring (array) and of the handoff, start-up and output

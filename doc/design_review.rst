@@ -785,3 +785,10 @@ search at sf landed on fc 86 instead of 87, one code, with the period error
 at 0.0094 % against 0.0093 %. The largest changes were drift at fs (48,629
 to 48,308 ppm/C, 0.7 %), supply_change at tt (0.414 to 0.389 %) and the
 start-up figures in their fourth digit.
+
+The logic and flow benches came after both runs. The flow bench runs the
+stock OpenROAD flow on one core, and two ``signoff sim`` runs of it on this
+machine, beside other work, took 137 s of wall time with 132 CPU s and 165 s
+with 157 CPU s (the bench prints both from its own run). The logic bench took
+2.3 s on a copy of the model's source with trial parameters, and its planted
+fault reruns that bench alone.

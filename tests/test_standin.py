@@ -127,6 +127,36 @@ def test_fault_counts_nothing_when_its_row_misses_without_it(case):
     assert "MISSED   fault cap_unit: first_tick is not met without the fault, so it can catch nothing" in lines
 
 
+def add_fault(folder, name, row, status):
+    """A second fault, on a row that signoff left unjudged, with its faulted run."""
+    with open(folder / "timer.toml", "a") as stream:
+        stream.write(f'\n[[fault]]\nname  = "{name}"\npatch = "{name}.patch"\nfails = "spec:{row}"\n')
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["faults"]["items"].append(
+        {"name": name, "status": "error", "text": "spec does not run without the fault either"})
+    (folder / "report.json").write_text(json.dumps(report))
+    faulted = folder / "faults" / name / "run"
+    faulted.mkdir(parents=True)
+    items = [{"name": row, "status": status, "text": "12.6 % (at most 12) at tt"}]
+    (faulted / "report.json").write_text(json.dumps({"checks": {"spec": {"status": status, "items": items}}}))
+
+
+def test_second_fault_judged_beside_the_first(case):
+    add_fault(case, "tick_level", "supply", "fail")
+    failed, lines = run(case)
+    assert failed == 0
+    assert "caught   fault cap_unit: caught by spec:first_tick: 67.8 periods (at most 2) at ff_hot" in lines
+    assert "caught   fault tick_level: caught by spec:supply: 12.6 % (at most 12) at tt" in lines
+
+
+def test_second_fault_missed_alone(case):
+    add_fault(case, "tick_level", "supply", "pass")
+    failed, lines = run(case)
+    assert failed == 1
+    assert "MISSED   fault tick_level: supply is pass with the fault" in lines
+    assert any(line.startswith("caught   fault cap_unit") for line in lines)
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
