@@ -13,7 +13,8 @@ export PDK_ROOT
 
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
-# One core each, as the machine is shared with the analog benches
+# One core, as the machine is shared with the analog benches. The finish
+# target stops short of the flow's own LVS, which fails as installed.
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
