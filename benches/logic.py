@@ -295,8 +295,12 @@ def run_case(simulator, case, scales):
         verdicts.append(judge(result, expect, landing))
     if timed_out:
         verdicts.append((False, f"done never rose in run {len(results) + 1}"))
-    if case.held is not None and held and tuple(held[0]) != case.held:
-        verdicts.append((False, f"held done {held[0][0]} fail {held[0][1]}, {case.held[0]} and {case.held[1]} expected"))
+    if case.held is not None and not timed_out:
+        if not held:
+            raise BenchError(f"{case.name}: no hold line before the second run")
+        if tuple(held[0]) != case.held:
+            verdicts.append((False, f"held done {held[0][0]} fail {held[0][1]}, "
+                                    f"{case.held[0]} and {case.held[1]} expected"))
     passed = all(ok for ok, _ in verdicts)
     text = "; run 2: ".join(text for _, text in verdicts)
     if case.landing is not None:
