@@ -69,6 +69,7 @@ RING_STEP      = "40u"
 # Box and supply runs go in parallel, each ngspice on one thread. Four a
 # corner keeps five corners within the machine's memory.
 WORKERS        = 4
+TC_WORKERS     = len(TC_TEMPS)
 CAP_FREQUENCY  = 10e3
 
 # The charging path hands over to the boost once the threshold inverter's
@@ -247,7 +248,7 @@ def range_step(bench, tc_code):
 
 def tc_sweep(bench, rng_code):
     code_list = [{"tc": code, "rng": rng_code, "fc": TC_FC} for code in TC_CODES]
-    with ThreadPoolExecutor(len(TC_TEMPS)) as pool:
+    with ThreadPoolExecutor(TC_WORKERS) as pool:
         runs = {temp: pool.submit(stage_times, bench, f"tc_{temp}c_rng{rng_code}", temp, code_list)
                 for temp in TC_TEMPS}
         times = {temp: run.result() for temp, run in runs.items()}
