@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/timer.toml
 
-.PHONY: all check-tools layout trim test measure-tests signoff unit unit-corners jitter crossings clean
+.PHONY: all check-tools layout trim production-trim plots test measure-tests signoff unit unit-corners jitter crossings clean
 
 all: test
 
@@ -60,6 +60,29 @@ crossings: check-tools layout
 	  $(SIGNOFF) sim -j 3 --out build/crossings/$$bench $(CROSSINGS) $$bench --corner ss_cold_rc_low,ff_hot_rc_high || exit 1; \
 	  $(SIGNOFF) sim --out build/crossings/$$bench-ff-1v71 $(CROSSINGS) $$bench --corner ff_hot --at vdd=1.71 || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Production trim, outside CI
+# ------------------------------------------------------------------------------
+
+PRODUCTION := benches/production.toml
+
+# The stamp is written beside the run folder, which signoff sim empties. The
+# table is written even when a corner misses, and the target still fails.
+production-trim: check-tools layout
+	mkdir -p build
+	printf 'commit %s\ndate %s\n' "$$(git describe --always --dirty --abbrev=7)" "$$(date -u +%Y-%m-%d)" > build/production.stamp
+	status=0; \
+	$(SIGNOFF) sim -j 4 --out build/production $(PRODUCTION) production --corner tt,ss_cold,ff_hot,sf,fs || status=$$?; \
+	$(PYTHON) doc/production_table.py build/production doc/production_trim.rst build/production.stamp || exit 1; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from CI's own results
+# ------------------------------------------------------------------------------
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/timer doc
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -440,6 +440,7 @@ stop when v(trip) > {half}
 tran {step:.3g} {bound:.6g} 0 {step:.3g}
 meas tran trip_volts find v({node}) when v({inverter})={BOOST_ONSET * vdd} fall=1
 echo "trip_volts = $&trip_volts"
+wrdata ramp.txt v(en) v({node}) v({inverter})
 .endc
 .end
 """
