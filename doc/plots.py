@@ -23,6 +23,8 @@ CODES          = ("tc_code", "rng_code", "fc_code")
 SIZE_IN        = (4.0, 3.0)
 DPI            = 100
 
+TICKS_MS       = (1, 2, 5, 10, 20, 50, 100)
+
 FIGURE_LINE    = re.compile(r"^(\w+) = (.*)$")
 
 
@@ -136,7 +138,7 @@ def draw(out, folder):
     except ImportError:
         raise PlotError("missing Python package: matplotlib") from None
     matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib import pyplot, ticker
 
     curves = {corner: corner_curves(out, corner) for corner in CORNERS}
     times, node, inverter = read_ramp(out)
@@ -147,6 +149,9 @@ def draw(out, folder):
     for corner, (box, _, _) in curves.items():
         axes.semilogy(BOX_TEMPS, [box[temp] for temp in BOX_TEMPS], marker="o", markersize=3, label=corner)
     axes.axhline(10.0, color="black", linewidth=0.6, linestyle="--")
+    axes.set_yticks(TICKS_MS)
+    axes.yaxis.set_major_formatter(ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Period (ms)")
     axes.legend(fontsize=7)
