@@ -272,7 +272,8 @@ Every part is trimmed once at the production test, in three steps:
 The search takes at most 24 ring periods. The chosen tc, rng and fc are then
 fused. ``make production-trim`` runs these steps at every process corner with
 benches/production.py, which uses the trim bench's own functions, and writes
-the table below.
+the table below. In that run the search took 25 to 31 minutes a corner, with
+four corners run at a time.
 
 .. include:: production_trim.rst
 

@@ -135,10 +135,12 @@ def table(values, folder, commit, date):
         "circuit. The period is the engine's closing period at the chosen codes.",
         "",
         "The table below gives the codes, the engine's flags and the trimmed period at",
-        "each corner. A corner whose run failed or whose engine raised fail is a miss.",
+        "each corner. The swept column gives the range at which the TC sweep ran, which",
+        "must equal the engine's rng. A corner whose run failed or whose engine raised",
+        "fail is a miss.",
         "",
         "=======  ==  =====  ===  ===  ====  ====  ==========  =======  ======  ====================",
-        "Corner   tc  range  rng  fc   done  fail  Period      Signed   Error   Result",
+        "Corner   tc  swept  rng  fc   done  fail  Period      Signed   Error   Result",
         "                                          (ms)        (%)      (%)",
         "=======  ==  =====  ===  ===  ====  ====  ==========  =======  ======  ====================",
     ]
@@ -154,7 +156,7 @@ def table(values, folder, commit, date):
             f"{corner:<7}  {cell(figures, 'tc', '{:.0f}'):<2}  {cell(figures, 'tc_range', '{:.0f}'):<5}  "
             f"{cell(figures, 'rng', '{:.0f}'):<3}  {cell(figures, 'fc', '{:.0f}'):<3}  "
             f"{cell(figures, 'done', '{:.0f}'):<4}  {cell(figures, 'fail', '{:.0f}'):<4}  "
-            f"{cell(figures, 'period_ms', '{:.5f}'):<10}  {cell(figures, 'signed_pct', '{:+.3f}'):<7}  "
+            f"{cell(figures, 'period_ms', '{:.4f}'):<10}  {cell(figures, 'signed_pct', '{:+.3f}'):<7}  "
             f"{cell(figures, 'error_pct', '{:.3f}'):<6}  {text}")
     lines.append(lines[-len(CORNERS) - 1])
     lines.append("")
