@@ -46,8 +46,12 @@ def code_bits(name, value, width):
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def circuit(header, netlist, vdd):
-    levels = code_bits("tc", TC_CODE, 4) | code_bits("rng", RANGE_CODE, 3) | code_bits("fc", FREQUENCY_CODE, 7)
+CODES = (TC_CODE, RANGE_CODE, FREQUENCY_CODE)
+
+
+def circuit(header, netlist, vdd, codes=CODES):
+    tc, rng, fc = codes
+    levels = code_bits("tc", tc, 4) | code_bits("rng", rng, 3) | code_bits("fc", fc, 7)
     levels["en"] = 1
     lines = [f'.include "{header}"',
              f'.include "{netlist}"',
@@ -73,16 +77,16 @@ def circuit(header, netlist, vdd):
     return lines
 
 
-def sweep_deck(header, netlist, vdd, folder):
+def sweep_deck(header, netlist, vdd, folder, codes=CODES):
     control = [".control",
                "set num_threads=1",
                f"dc vforce 0 {vdd} {SWEEP_STEP:g}",
                f"wrdata {folder / 'sweep.dat'} i(vsense) v(trip)",
                ".endc"]
-    return ["jitter: charging current and trip point of one stage"] + circuit(header, netlist, vdd) + [""] + control + [".end"]
+    return ["jitter: charging current and trip point of one stage"] + circuit(header, netlist, vdd, codes) + [""] + control + [".end"]
 
 
-def noise_deck(header, netlist, vdd, folder, volts, regeneration):
+def noise_deck(header, netlist, vdd, folder, volts, regeneration, codes=CODES):
     control = [".control", "set num_threads=1"]
     for index, volt in enumerate(volts):
         control += ["",
@@ -107,7 +111,7 @@ def noise_deck(header, netlist, vdd, folder, volts, regeneration):
                 f"setplot noise{2 * len(volts) + 1}",
                 f"wrdata {folder / 'inverter.dat'} onoise_spectrum inoise_spectrum",
                 ".endc"]
-    return ["jitter: .noise of one stage along its ramp"] + circuit(header, netlist, vdd) + [""] + control + [".end"]
+    return ["jitter: .noise of one stage along its ramp"] + circuit(header, netlist, vdd, codes) + [""] + control + [".end"]
 
 
 def simulate(lines, deck):
@@ -141,10 +145,10 @@ def main():
     return 0
 
 
-def run(folder, header, netlist, vdd):
+def run(folder, header, netlist, vdd, codes=CODES):
 
     # I(V) and the trip point, from a DC sweep of the held node
-    simulate(sweep_deck(header, netlist, vdd, folder), folder / "sweep.sp")
+    simulate(sweep_deck(header, netlist, vdd, folder, codes), folder / "sweep.sp")
     swept, (sensed, trips) = noise.read_columns(folder / "sweep.dat", 2)
     highest = max(trips)
     if highest < vdd / 2:
@@ -166,7 +170,7 @@ def run(folder, header, netlist, vdd):
 
     # .noise along the ramp and at the regeneration point
     points = equal_time_points(path_volts, path_currents, NOISE_POINTS)
-    text = simulate(noise_deck(header, netlist, vdd, folder, points, regeneration), folder / "noise.sp")
+    text = simulate(noise_deck(header, netlist, vdd, folder, points, regeneration, codes), folder / "noise.sp")
     names = [f"{kind}_{index:02d}" for index in range(NOISE_POINTS) for kind in ("current", "cap")] + ["inverter_bias"]
     printed = noise.read_values(text, names)
     point_currents = noise.positive([printed[f"current_{index:02d}"] for index in range(NOISE_POINTS)], "the charging current")
@@ -206,9 +210,9 @@ def run(folder, header, netlist, vdd):
     inverter_part = noise.inverter_variance(noise_rms, slow_cap, slow_current)
     total = white_part + flicker_part + inverter_part
     return {
-        "tc_code":           TC_CODE,
-        "rng_code":          RANGE_CODE,
-        "fc_code":           FREQUENCY_CODE,
+        "tc_code":           codes[0],
+        "rng_code":          codes[1],
+        "fc_code":           codes[2],
         "vtrip_v":           trip,
         "regeneration_v":    regeneration,
         "start_current_na":  currents[0] * 1e9,

@@ -61,11 +61,16 @@ module timer_model (
     real boost_onset_supply;        // V/V
 
     // rest of the stage (one-stage transients at two frequency codes)
-    real rest_fixed;                // s
-    real rest_span;                 // V, charge past the onset over C, at I(onset)
-    real rest_span_temp;            // 1/C
-    real rest_span_temp_2;          // 1/C^2
-    real rest_span_supply;          // 1/V
+    // The inverter's slew past the onset grows near the square root of the
+    // node's C / I, so the rest is a power of that pace, fitted per temperature.
+    real rest_time;                 // s, at the reference pace
+    real rest_time_temp;            // 1/C, ln of the rest
+    real rest_time_temp_2;          // 1/C^2
+    real rest_time_supply;          // 1/V
+    real rest_pace;                 // s/V, reference C / I(onset)
+    real rest_power;
+    real rest_power_temp;           // 1/C
+    real rest_power_temp_2;         // 1/C^2
 
     // noise (.noise of the charging path and the threshold inverter)
     real white_charge;              // C, stage variance times the stage charge
@@ -178,11 +183,14 @@ module timer_model (
         boost_onset_temp   = lookup("boost_onset_temp");
         boost_onset_temp_2 = lookup("boost_onset_temp_2");
         boost_onset_supply = lookup("boost_onset_supply");
-        rest_fixed         = lookup("rest_fixed");
-        rest_span          = lookup("rest_span");
-        rest_span_temp     = lookup("rest_span_temp");
-        rest_span_temp_2   = lookup("rest_span_temp_2");
-        rest_span_supply   = lookup("rest_span_supply");
+        rest_time          = lookup("rest_time");
+        rest_time_temp     = lookup("rest_time_temp");
+        rest_time_temp_2   = lookup("rest_time_temp_2");
+        rest_time_supply   = lookup("rest_time_supply");
+        rest_pace          = lookup("rest_pace");
+        rest_power         = lookup("rest_power");
+        rest_power_temp    = lookup("rest_power_temp");
+        rest_power_temp_2  = lookup("rest_power_temp_2");
         white_charge       = lookup("white_charge");
         flicker_level      = lookup("flicker_level");
     endtask
@@ -190,9 +198,10 @@ module timer_model (
     // -------------------------------------------------------------------------
     // Stage time
     // -------------------------------------------------------------------------
-    //   Ts = C(fc) * integral from 0 to Vb of dV / I(V)  +  rest
-    //   I(V) = units(rng) In(V) + tc Ip(V)
+    //   Ts       = C(fc) * integral from 0 to Vb of dV / I(V)  +  rest
+    //   I(V)     = units(rng) In(V) + tc Ip(V)
     //   ln In(V) = ln i_native + a1 dT + a2 dT^2 + s dVdd - f(dT) V - b V^2
+    //   rest     = rest_time(dT, dVdd) * (C / (I(Vb) rest_pace)) ^ p(dT)
 
     function automatic real branch(input real volts, input real current, input real temp, input real temp_2,
                                    input real supply, input real fall, input real fall_temp,
@@ -223,7 +232,7 @@ module timer_model (
 
     function automatic real stage_seconds(input real supply, input real temp,
                                           input int tc_code, input int range_code, input int fc_code);
-        real dt, dv, top, step, total, weight, cap, span;
+        real dt, dv, top, step, total, weight, cap, rest, power;
         dt  = temp - temp_ref;
         dv  = supply - vdd_ref;
         top = onset(dt, dv);
@@ -239,8 +248,10 @@ module timer_model (
         total = total * step / 3.0;
 
         // inverter slew, boost and handoff
-        span = rest_span * (1.0 + rest_span_temp * dt + rest_span_temp_2 * dt * dt) * (1.0 + rest_span_supply * dv);
-        return cap * total + rest_fixed + cap * span / node_current(top, dt, dv, tc_code, range_code);
+        rest  = rest_time * $exp(rest_time_temp * dt + rest_time_temp_2 * dt * dt + rest_time_supply * dv);
+        power = rest_power + rest_power_temp * dt + rest_power_temp_2 * dt * dt;
+        rest  = rest * $pow(cap / (node_current(top, dt, dv, tc_code, range_code) * rest_pace), power);
+        return cap * total + rest;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -272,13 +283,21 @@ module timer_model (
             flicker[pole] = $sqrt(flicker_level * LN10) * gaussian();
     endtask
 
-    function automatic real flicker_step(input real seconds);
-        real sum, keep, sigma;
-        sum = 0.0;
-        sigma = $sqrt(flicker_level * LN10);
+    real keep  [POLES];
+    real drive [POLES];
+
+    task automatic set_poles(input real seconds);
         for (int pole = 0; pole < POLES; pole++) begin
-            keep = $exp(-2.0 * PI * pole_hz(pole) * seconds);
-            flicker[pole] = keep * flicker[pole] + sigma * $sqrt(1.0 - keep * keep) * gaussian();
+            keep[pole]  = $exp(-2.0 * PI * pole_hz(pole) * seconds);
+            drive[pole] = $sqrt(flicker_level * LN10 * (1.0 - keep[pole] * keep[pole]));
+        end
+    endtask
+
+    function automatic real flicker_step();
+        real sum;
+        sum = 0.0;
+        for (int pole = 0; pole < POLES; pole++) begin
+            flicker[pole] = keep[pole] * flicker[pole] + drive[pole] * gaussian();
             sum = sum + flicker[pole];
         end
         return sum;
@@ -316,13 +335,14 @@ module timer_model (
                 seconds = stage_seconds(vdd, temp_c, tc, rng, fc);
                 if (!(seconds > 0.0)) $fatal(1, "timer_model: stage time %g s at %g V, %g C", seconds, vdd, temp_c);
                 white_sigma = $sqrt(white_charge / (capacitance(fc) * onset(temp_c - temp_ref, vdd - vdd_ref)));
+                set_poles(seconds);
                 last_code = code;
                 last_vdd  = vdd;
                 last_temp = temp_c;
             end
 
             tick = (stage == STAGES - 1);
-            if (noisy) #(1.0e9 * seconds * (1.0 + white_sigma * gaussian() + flicker_step(seconds)));
+            if (noisy) #(1.0e9 * seconds * (1.0 + white_sigma * gaussian() + flicker_step()));
             else       #(1.0e9 * seconds);
             stage = (stage + 1) % STAGES;
         end

@@ -1,0 +1,215 @@
+# ==============================================================================
+# test_model.py    Known answers for the model fit and its error figure
+# ==============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def params_from(path):
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if words:
+            params[words[0]] = float(words[1])
+    return params
+
+
+PARAMS = params_from(CASES / "model_params.txt")
+
+
+# ------------------------------------------------------------------------------
+# Error figure
+# ------------------------------------------------------------------------------
+
+def test_signed_error_known_answer():
+    assert model.signed_error_pct(10.2e-3, 10.0e-3) == pytest.approx(2.0)
+    assert model.signed_error_pct(9.8e-3, 10.0e-3) == pytest.approx(-2.0)
+
+
+def test_error_is_against_the_transistors():
+    # 20 % over the ring, not 16.7 % under the model
+    assert model.signed_error_pct(12e-3, 10e-3) == pytest.approx(20.0)
+
+
+def test_worst_error_in_both_orders():
+    assert model.worst_error_pct([1.0, -2.5, 2.0]) == pytest.approx(2.5)
+    assert model.worst_error_pct([2.0, -2.5, 1.0]) == pytest.approx(2.5)
+    assert model.worst_error_pct([-1.0, 3.0]) == pytest.approx(3.0)
+    assert model.worst_error_pct([3.0, -1.0]) == pytest.approx(3.0)
+
+
+def test_missing_error_fails():
+    with pytest.raises(model.ModelError):
+        model.worst_error_pct([])
+    with pytest.raises(model.measure.MeasureError):
+        model.worst_error_pct([1.0, float("nan")])
+    with pytest.raises(model.measure.MeasureError):
+        model.signed_error_pct(10e-3, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def test_branch_fit_recovers_a_known_curve():
+    volts = [0.005 * step for step in range(81)]
+    currents = [2e-9 * math.exp(-5.0 * volt - 0.5 * volt * volt) for volt in volts]
+    log_zero, fall, bend = model.branch_fit(volts, currents, 0.34)
+    assert math.exp(log_zero) == pytest.approx(2e-9, rel=1e-6)
+    assert fall == pytest.approx(5.0, rel=1e-6)
+    assert bend == pytest.approx(0.5, rel=1e-5)
+
+
+def test_branch_fit_rejects_a_current_that_stops():
+    volts = [0.01 * step for step in range(40)]
+    currents = [1e-9 - 3e-9 * volt for volt in volts]
+    with pytest.raises(model.ModelError, match="branch current"):
+        model.branch_fit(volts, currents, 0.39)
+
+
+def test_polynomial_known_answer():
+    xs = [-27, -12, 0, 18, 43]
+    assert model.polynomial(xs, [1 + 0.02 * x - 3e-4 * x * x for x in xs], 2) == pytest.approx([1, 0.02, -3e-4])
+
+
+def test_too_few_points_fail():
+    with pytest.raises(model.ModelError, match="cannot fit"):
+        model.polynomial([0.0, 1.0], [1.0, 2.0], 2)
+
+
+def test_leak_integral_of_an_exponential():
+    # integral of dV / (I0 exp(-f V)) = (exp(f Vb) - 1) / (f I0)
+    params = dict(PARAMS, native_temp=0.0, native_temp_2=0.0, native_supply=0.0, native_fall=5.0,
+                  native_fall_temp=0.0, native_fall_temp_2=0.0, native_bend=0.0, i_native=1e-8,
+                  range_units_2=1.0, boost_onset=0.34, boost_onset_temp=0.0, boost_onset_temp_2=0.0)
+    expected = (math.exp(5.0 * 0.34) - 1) / (5.0 * 1e-8)
+    assert model.leak_part(params, 27.0, 1.8, 0, 2) == pytest.approx(expected, rel=1e-7)
+
+
+def test_rest_fit_recovers_its_own_model():
+    # transient times made by the model itself must give back its rest
+    rng = 2
+    times = {}
+    for temp in model.REST_TEMPS:
+        for fc in model.REST_CODES:
+            times[(temp, model.VDD_REF, fc)] = model.stage_seconds(PARAMS, temp, model.VDD_REF, 0, rng, fc)
+    for vdd in model.FIT_SUPPLIES:
+        fc = model.REST_CODES[-1]
+        times[(model.TEMP_REF, vdd, fc)] = model.stage_seconds(PARAMS, model.TEMP_REF, vdd, 0, rng, fc)
+    caps = {fc: model.capacitance(PARAMS, fc) for fc in model.REST_CODES}
+    fitted = dict(PARAMS, **model.rest_fit(PARAMS, times, rng, caps))
+    for temp, vdd, fc in ((0, 1.8, 80), (70, 1.8, 40), (27, 1.71, 100), (45, 1.89, 64)):
+        assert model.stage_seconds(fitted, temp, vdd, 0, rng, fc) == pytest.approx(
+            model.stage_seconds(PARAMS, temp, vdd, 0, rng, fc), rel=1e-6)
+
+
+def test_rest_shorter_than_the_leak_fails():
+    times = {(temp, vdd, fc): 1e-6 for temp in model.REST_TEMPS for vdd in (1.71, 1.8, 1.89) for fc in model.REST_CODES}
+    with pytest.raises(model.ModelError, match="shorter"):
+        model.rest_fit(PARAMS, times, 2, {fc: model.capacitance(PARAMS, fc) for fc in model.REST_CODES})
+
+
+def test_range_pick_lands_near_ten_ms():
+    rng, fc = model.pick_range(PARAMS, 27.0, 1.8, 0)
+    period = model.STAGES * model.stage_seconds(PARAMS, 27.0, 1.8, 0, rng, fc)
+    assert period == pytest.approx(10e-3, rel=0.01)
+    assert 0 <= fc <= 127
+
+
+def test_second_code_stays_in_the_array():
+    assert model.second_code(100) == 60
+    assert model.second_code(20) == 60
+
+
+# ------------------------------------------------------------------------------
+# Noise levels
+# ------------------------------------------------------------------------------
+
+def test_flicker_coefficient_known_answer():
+    freqs = [10 ** (-5 + 0.1 * step) for step in range(120)]
+    spectrum = [4e-24 + 3e-27 / frequency for frequency in freqs]
+    assert model.flicker_coefficient(freqs, spectrum) == pytest.approx(3e-27, rel=1e-6)
+
+
+def test_flicker_sweep_that_starts_too_high_fails():
+    freqs = [10 ** (1 + 0.1 * step) for step in range(50)]
+    with pytest.raises(model.ModelError, match="must reach"):
+        model.flicker_coefficient(freqs, [1e-24] * len(freqs))
+
+
+def test_flicker_level_adds_path_and_inverter():
+    # path: B / I^2 = 1e-9 at both points; inverter: 1e-10 V^2 * (1e-12 / (1e-9 * 1e-3))^2 = 1e-10
+    level = model.flicker_level([4e-27, 1e-27], [2e-9, 1e-9], 1e-10, 1e-12, 1e-9, 1e-3)
+    assert level == pytest.approx(1e-9 + 1e-10, rel=1e-9)
+
+
+def test_allan_floor_known_answer():
+    assert model.allan_floor_ppm(1e-10) == pytest.approx(1e6 * math.sqrt(2 * math.log(2) * 1e-10))
+    with pytest.raises(model.ModelError):
+        model.allan_floor_ppm(-1e-10)
+
+
+# ------------------------------------------------------------------------------
+# Header and names
+# ------------------------------------------------------------------------------
+
+def test_corner_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 0\n.param vdd=1.71\n")
+    assert model.corner_temperature(header) == 0.0
+    header.write_text("* ss\n.param vdd=1.71\n")
+    with pytest.raises(model.ModelError, match="0 .temp lines"):
+        model.corner_temperature(header)
+
+
+def test_point_names():
+    assert model.point_name(0, 1.71, 40) == "error_0c_1v71v_fc40_pct"
+
+
+# ------------------------------------------------------------------------------
+# The SystemVerilog model against its Python equations
+# ------------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def tester(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is missing")
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+@pytest.mark.parametrize("temp, vdd, codes", [(27, 1.8, (0, 2, 72)), (0, 1.71, (5, 3, 20)), (70, 1.89, (15, 1, 127))])
+def test_icarus_matches_the_equations(tester, temp, vdd, codes):
+    period = model.model_period(tester, CASES / "model_params.txt", temp, vdd, codes)
+    assert period == pytest.approx(model.STAGES * model.stage_seconds(PARAMS, temp, vdd, *codes), rel=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [("model_params_garbled.txt", "not a name and a number"),
+                                           ("model_params_short.txt", "is missing"),
+                                           ("model_params_absent.txt", "cannot open")])
+def test_bad_parameter_files_fail(tester, case, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.model_period(tester, CASES / case, 27, 1.8, (0, 2, 72))
+
+
+def test_noise_changes_periods_by_seed(tester, tmp_path):
+    runs = []
+    for seed in (1, 1, 2):
+        done = subprocess.run(["vvp", "-n", str(tester), f"+timer_params={CASES / 'model_params.txt'}",
+                               f"+timer_seed={seed}", "+vdd=1.8", "+temp=27", "+tc=0", "+rng=2", "+fc=72",
+                               "+periods=20"], capture_output=True, text=True)
+        runs.append(model.spicerun.printed(done.stdout, "period_s"))
+    assert runs[0] == runs[1]
+    assert runs[0] != runs[2]
