@@ -323,10 +323,11 @@ module timer_model (
         start_flicker();
         last_code = -1;
 
-        // Codes and conditions are sampled at each stage start; the nominal
-        // stage time is kept until one of them changes.
         // Icarus does not wake a wait on a real port, so the inputs are polled
         while ((^{tc, rng, fc} === 1'bx) || !(vdd > 0.0)) #1;
+
+        // Codes and conditions are sampled at each stage start, and the
+        // nominal stage time is kept until one of them changes.
         stage = 0;
         forever begin
             if ((^{tc, rng, fc} === 1'bx)) $fatal(1, "timer_model: a code pin is unknown at %t", $realtime);

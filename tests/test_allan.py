@@ -71,7 +71,8 @@ def test_flicker_noise_is_flat():
 
 
 def test_white_line_falls_as_square_root():
-    line = allan.white_line(4e-6, (1, 4, 100))
+    line = allan.white_line(40e-6, 0.01, (1, 4, 100))
+    assert line[1] == pytest.approx(4e-6)
     assert line[4] == pytest.approx(2e-6)
     assert line[100] == pytest.approx(0.4e-6)
 
@@ -104,3 +105,14 @@ def test_short_record_fails():
 def test_tau_below_the_period_fails():
     with pytest.raises(allan.AllanError, match="shorter"):
         allan.overlapping_adev(ticks_from(numpy.full(100, PERIOD)), (0.001,))
+
+
+def test_white_level_known_answer():
+    params = allan.read_params(CASES / "model_params.txt")
+    charge = (1.83e-12 + 72 * 1.61e-13) * 0.34
+    assert allan.white_level(params, 2, 72) == pytest.approx(math.sqrt(4e-20 / charge / 5), rel=1e-9)
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(allan.AllanError, match="not a name and a number"):
+        allan.read_params(CASES / "model_params_garbled.txt")
