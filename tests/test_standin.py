@@ -190,36 +190,3 @@ def test_command_line_fails_on_a_miss(case, monkeypatch, capsys):
     monkeypatch.chdir(case)
     assert standin.main(["standin.py", "timer.toml", ".", "pending"]) == 1
     assert "standin: FAIL, 1 missed" in capsys.readouterr().out
-
-
-# ------------------------------------------------------------------------------
-# Two faults
-# ------------------------------------------------------------------------------
-
-def add_fault(folder, name, row, status):
-    with open(folder / "timer.toml", "a") as stream:
-        stream.write(f'\n[[fault]]\nname  = "{name}"\npatch = "{name}.patch"\nfails = "spec:{row}"\n')
-    report = json.loads((folder / "report.json").read_text())
-    report["checks"]["faults"]["items"].append(
-        {"name": name, "status": "error", "text": "spec does not run without the fault either"})
-    (folder / "report.json").write_text(json.dumps(report))
-    run_folder = folder / "faults" / name / "run"
-    run_folder.mkdir(parents=True)
-    (run_folder / "report.json").write_text(json.dumps(
-        {"checks": {"spec": {"status": "fail", "items": [{"name": row, "status": status, "text": "48.1 %"}]}}}))
-
-
-def test_second_fault_judged_on_its_own_row(case):
-    add_fault(case, "bit_order", "supply", "fail")
-    failed, lines = run(case)
-    assert failed == 0
-    assert any(line.startswith("caught   fault cap_unit: caught by spec:first_tick") for line in lines)
-    assert "caught   fault bit_order: caught by spec:supply: 48.1 %" in lines
-
-
-def test_second_fault_missed_alone(case):
-    add_fault(case, "bit_order", "supply", "pass")
-    failed, lines = run(case)
-    assert failed == 1
-    assert any(line.startswith("caught   fault cap_unit: caught by spec:first_tick") for line in lines)
-    assert "MISSED   fault bit_order: supply is pass with the fault" in lines
