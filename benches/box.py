@@ -173,6 +173,39 @@ def head(title, header, netlist, vdd):
 # Prediction from DC operating points
 # ------------------------------------------------------------------------------
 
+def release_trip_control(codes_list, expected, vdd, enable, trip):
+    """Control lines of one transient for each code set, each stopped at its trip.
+
+    A code that does not trip within its bound has no trip edge to measure,
+    so the last two points are printed and the edge is found from them.
+    """
+    control = []
+    for index, (codes, seconds) in enumerate(zip(codes_list, expected)):
+        step = seconds / STAGE_STEPS
+        control += set_codes(codes, vdd)
+        control += [f"tran {step:.4g} {20e-6 + BOUND_STAGES * seconds:.6g} 0 {step:.4g}",
+                    f"meas tran release_{index} when v({enable})={vdd / 2} rise=1",
+                    "let last = length(time) - 1",
+                    f"let before_{index} = time[last - 1]",
+                    f"let after_{index} = time[last]",
+                    f"let low_{index} = v({trip})[last - 1]",
+                    f"let high_{index} = v({trip})[last]"]
+        control += [f'echo "{value}_{index} = $&{value}_{index}"'
+                    for value in ("release", "before", "after", "low", "high")]
+    return control
+
+
+def release_trip_times(log, count, level):
+    """Release-to-trip time of each run printed by release_trip_control, or None."""
+    times = []
+    for index in range(count):
+        values = {value: spicerun.printed(log, f"{value}_{index}")
+                  for value in ("release", "before", "after", "low", "high")}
+        tripped = edge(values["before"], values["low"], values["after"], values["high"], level)
+        times.append(None if tripped is None else tripped - values["release"])
+    return times
+
+
 class Stage:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
@@ -281,31 +314,10 @@ class Stage:
         text = head(f"Stage times at {temp} C", self.header, self.netlist, self.vdd)
         text += f"ven en_src 0 pwl(0 0 20u 0 {20e-6 + 10e-9:.8g} {self.vdd})\nren en_src en {SOURCE_OHMS}\n"
         control = ["set num_threads=1", f"option temp={temp}", "save en trip", f"stop when v(trip) > {half}"]
-
-        # A code that does not trip within its bound has no trip edge to
-        # measure, so the last two points are printed and the edge is found
-        # here instead.
-        for index, (codes, seconds) in enumerate(zip(codes_list, expected)):
-            step = seconds / STAGE_STEPS
-            control += set_codes(codes, self.vdd)
-            control += [f"tran {step:.4g} {20e-6 + BOUND_STAGES * seconds:.6g} 0 {step:.4g}",
-                        f"meas tran release_{index} when v(en)={half} rise=1",
-                        "let last = length(time) - 1",
-                        f"let before_{index} = time[last - 1]",
-                        f"let after_{index} = time[last]",
-                        f"let low_{index} = v(trip)[last - 1]",
-                        f"let high_{index} = v(trip)[last]"]
-            control += [f'echo "{value}_{index} = $&{value}_{index}"'
-                        for value in ("release", "before", "after", "low", "high")]
+        control += release_trip_control(codes_list, expected, self.vdd, "en", "trip")
         lines = text.split("\n") + [".control"] + control + [".endc", ".end"]
         log = spicerun.simulate(lines, self.folder / f"{name}.sp")
-        times = []
-        for index in range(len(codes_list)):
-            values = {value: spicerun.printed(log, f"{value}_{index}")
-                      for value in ("release", "before", "after", "low", "high")}
-            tripped = edge(values["before"], values["low"], values["after"], values["high"], half)
-            times.append(None if tripped is None else tripped - values["release"])
-        return times
+        return release_trip_times(log, len(codes_list), half)
 
     def measure(self):
         figures = {}

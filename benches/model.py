@@ -387,27 +387,10 @@ class Bench:
                 + "".join(f"ctrip{index} trip{index} 0 5f\n" for index in range(STAGES))
                 + ring + f".ic v({ringnet.stage_net(self.netlist, 'xring', 'x', STAGES - 1)})={vdd}\n")
         control = ["set num_threads=1", f"option temp={temp}", "save en0 trip0", f"stop when v(trip0) > {half}"]
-        for index, (codes, seconds) in enumerate(zip(code_list, expected)):
-            step = seconds / box.STAGE_STEPS
-            control += box.set_codes(codes, vdd)
-            control += [f"tran {step:.4g} {20e-6 + box.BOUND_STAGES * seconds:.6g} 0 {step:.4g}",
-                        f"meas tran release_{index} when v(en0)={half} rise=1",
-                        "let last = length(time) - 1",
-                        f"let before_{index} = time[last - 1]",
-                        f"let after_{index} = time[last]",
-                        f"let low_{index} = v(trip0)[last - 1]",
-                        f"let high_{index} = v(trip0)[last]"]
-            control += [f'echo "{value}_{index} = $&{value}_{index}"'
-                        for value in ("release", "before", "after", "low", "high")]
+        control += box.release_trip_control(code_list, expected, vdd, "en0", "trip0")
         lines = text.split("\n") + [".control"] + control + [".endc", ".end"]
         log = spicerun.simulate(lines, folder / f"{name}.sp", benign=r"Eta0 = .* is negative")
-        times = []
-        for index in range(len(code_list)):
-            values = {value: spicerun.printed(log, f"{value}_{index}")
-                      for value in ("release", "before", "after", "low", "high")}
-            tripped = box.edge(values["before"], values["low"], values["after"], values["high"], half)
-            times.append(None if tripped is None else tripped - values["release"])
-        return times
+        return box.release_trip_times(log, len(code_list), half)
 
     def transients(self, rng, params):
         """Release-to-trip times at the rest fit's temperatures, codes and supplies."""

@@ -19,7 +19,7 @@ import model as model_bench  # noqa: E402
 TAUS       = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000, 2000, 3600)
 TEMP_C     = 27.0
 VDD        = 1.8
-RECORD_S   = 3 * 3600.0
+RECORD_S   = 10 * 3600.0
 SEED       = 1
 TITLE      = "Allan deviation of the real-number model"
 
@@ -202,8 +202,8 @@ def record(path, adev, run, source, failure=None):
                   "   * - Averaging time (s)", "     - Allan deviation (ppm)"]
         for tau in sorted(adev):
             lines += [f"   * - {tau:g}", f"     - {adev[tau] * 1e6:.4g}"]
-        lines += ["", f"The record lasts {RECORD_S / 3600:g} h, so the points beyond a few hundred seconds",
-                  "rest on few independent averages and can scatter by tens of percent.", "",
+        lines += ["", f"The record lasts {run['periods'] * run['period'] / 3600:.3g} h, so the points at 1000 s and above",
+                  f"rest on {run['periods'] * run['period'] / 1000:.0f} or fewer independent averages.", "",
                   ".. image:: allan.png", ""]
     Path(path).write_text("\n".join(lines) + "\n")
 

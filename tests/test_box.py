@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import box
 import measure
+import spicerun
 
 VOLTS = [0.01 * step for step in range(101)]
 
@@ -131,3 +132,41 @@ def test_stage_box_with_missing_trip_fails():
 def test_stage_box_without_reference_fails():
     with pytest.raises(measure.MeasureError, match="no period at 27"):
         box.stage_box({0: 3e-3, 70: 1e-3})
+
+
+# ------------------------------------------------------------------------------
+# Release-to-trip runs
+# ------------------------------------------------------------------------------
+
+RELEASE_LOG = """release_0 = 2.0e-05
+before_0 = 2.02e-03
+after_0 = 2.04e-03
+low_0 = 0.4
+high_0 = 1.4
+release_1 = 2.0e-05
+before_1 = 9.0e-03
+after_1 = 9.1e-03
+low_1 = 0.1
+high_1 = 0.2
+"""
+
+
+def test_release_trip_times_known_answer():
+    tripped, stalled = box.release_trip_times(RELEASE_LOG, 2, 0.9)
+    assert tripped == pytest.approx(2.03e-3 - 2.0e-5)
+    assert stalled is None
+
+
+def test_release_trip_times_missing_value_fails():
+    with pytest.raises(spicerun.RunError, match="high_1"):
+        box.release_trip_times(RELEASE_LOG.replace("high_1 = 0.2\n", ""), 2, 0.9)
+
+
+def test_release_trip_control_one_run_a_code_set():
+    lines = box.release_trip_control([{"tc": 0, "rng": 2, "fc": 72}, {"tc": 0, "rng": 2, "fc": 32}],
+                                     [2e-3, 1e-3], 1.8, "en0", "trip0")
+    runs = [line for line in lines if line.startswith("tran ")]
+    assert len(runs) == 2
+    assert runs[0].split()[1] == f"{2e-3 / box.STAGE_STEPS:.4g}"
+    assert "meas tran release_1 when v(en0)=0.9 rise=1" in lines
+    assert "let high_0 = v(trip0)[last]" in lines
