@@ -316,7 +316,7 @@ class Stage:
         control = ["set num_threads=1", f"option temp={temp}", "save en trip", f"stop when v(trip) > {half}"]
         control += release_trip_control(codes_list, expected, self.vdd, "en", "trip")
         lines = text.split("\n") + [".control"] + control + [".endc", ".end"]
-        log = spicerun.simulate(lines, self.folder / f"{name}.sp")
+        log = spicerun.simulate(lines, self.folder / f"{name}.sp", stops=True)
         return release_trip_times(log, len(codes_list), half)
 
     def measure(self):

@@ -389,7 +389,7 @@ class Bench:
         control = ["set num_threads=1", f"option temp={temp}", "save en0 trip0", f"stop when v(trip0) > {half}"]
         control += box.release_trip_control(code_list, expected, vdd, "en0", "trip0")
         lines = text.split("\n") + [".control"] + control + [".endc", ".end"]
-        log = spicerun.simulate(lines, folder / f"{name}.sp", benign=r"Eta0 = .* is negative")
+        log = spicerun.simulate(lines, folder / f"{name}.sp", benign=r"Eta0 = .* is negative", stops=True)
         return box.release_trip_times(log, len(code_list), half)
 
     def transients(self, rng, params):

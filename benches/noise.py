@@ -76,8 +76,13 @@ def spectrum_at(freqs, spectrum, frequency):
 
 
 def log_grid(low, high, per_decade):
+    """Log-spaced points from low to high, both ends exact.
+
+    The power form can land one rounding step past high, which then falls
+    outside a sweep that ends there.
+    """
     count = max(2, int(math.ceil(math.log10(high / low) * per_decade)) + 1)
-    return [low * (high / low) ** (index / (count - 1)) for index in range(count)]
+    return [low] + [low * (high / low) ** (index / (count - 1)) for index in range(1, count - 1)] + [high]
 
 
 # ------------------------------------------------------------------------------

@@ -13,6 +13,14 @@ class RunError(Exception):
     pass
 
 
+# When a stop condition fires on a step whose Newton iterations were being
+# cut back, ngspice names the cut-back instead of the pause. The run goes on
+# from there, so the line is harmless only where the stop's own
+# "simulation interrupted" follows it.
+CUT_BACK_LINE = "Too many iterations without convergence"
+CUT_BACK      = re.compile(r"Too many iterations without convergence\s*\n\s*tran simulation interrupted")
+
+
 # The log lines that make a run worthless
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such (command|vector)"
                      r"|unable to open|too (few|many) parameters|is not available|failed!|doanalyses:(?! *pause requested)", re.I | re.M)
@@ -33,11 +41,12 @@ def environment():
     return folder, header, netlist, vdd
 
 
-def simulate(lines, deck, sparse=False, benign=None):
+def simulate(lines, deck, sparse=False, benign=None, stops=False):
     """Run one deck in batch mode and return its log, or raise on any failure.
 
     benign: a pattern of failure lines that the caller reads for itself, such
-    as a measure that a search expects to miss.
+    as a measure that a search expects to miss. stops: the deck ends its runs
+    on stop conditions, so a cut-back that a stop interrupted is harmless.
     """
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text("\n".join(lines) + "\n")
@@ -47,13 +56,22 @@ def simulate(lines, deck, sparse=False, benign=None):
     text = log.read_text(errors="replace")
     if done.returncode:
         raise RunError(f"ngspice exited with {done.returncode}; see {log}")
-    for failure in FAILURE.finditer(text):
-        line = failure_line(text, failure)
-        if not (benign and re.search(benign, line, re.I)):
-            raise RunError(f"ngspice: {line}; see {log}")
+    check_log(text, log, benign, stops)
     if sparse and ("Using SPARSE" not in text or "Using KLU" in text):
         raise RunError(f"ngspice did not use its sparse solver, and .noise is not trusted with KLU; see {log}")
     return text
+
+
+def check_log(text, where, benign=None, stops=False):
+    """Raise on the first failure line of a log that the caller did not allow."""
+    if stops:
+        benign = f"{benign}|{CUT_BACK_LINE}" if benign else CUT_BACK_LINE
+    for failure in FAILURE.finditer(text):
+        line = failure_line(text, failure)
+        if not (benign and re.search(benign, line, re.I)):
+            raise RunError(f"ngspice: {line}; see {where}")
+    if stops and text.count(CUT_BACK_LINE) != len(CUT_BACK.findall(text)):
+        raise RunError(f"ngspice: Newton iterations failed outside a stop; see {where}")
 
 
 def failure_line(text, failure):

@@ -86,11 +86,8 @@ ENGINE_PINS    = ["rng2", "rng1", "rng0", "fc6", "fc5", "fc4", "fc3", "fc2", "fc
 # so a reversal of one step is harmless there.
 BENIGN         = r"measure|meas tran|time reversal .* in Icarus Shim VPI|Too many iterations without convergence"
 
-# When a stop condition fires on a step whose Newton iterations were being
-# cut back, ngspice names the cut-back instead of the pause. The run goes on
-# from there, so the line is harmless only where the stop's own
-# "simulation interrupted" follows it.
-CUT_BACK       = re.compile(r"Too many iterations without convergence\s*\n\s*tran simulation interrupted")
+# a cut-back that a stop interrupted is harmless (benches/spicerun.py)
+CUT_BACK       = spicerun.CUT_BACK
 
 
 class BenchError(Exception):

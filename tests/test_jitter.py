@@ -209,3 +209,16 @@ def test_command_fails_without_its_netlist(tmp_path):
     assert done.returncode != 0
     assert "missing" in done.stderr
     assert "period_ppm" not in done.stdout
+
+
+def test_log_grid_ends_exactly_on_its_bounds():
+    # 1e-5 to 1e8 at 100 a decade lands one rounding step above 1e8 in the power form
+    grid = noise.log_grid(1e-5, 1e8, 100)
+    assert grid[0] == 1e-5 and grid[-1] == 1e8
+    assert len(grid) == 1301
+    assert all(low < high for low, high in zip(grid, grid[1:]))
+
+
+def test_band_power_up_to_the_sweep_end():
+    freqs = noise.log_grid(1e-5, 1e8, 10)
+    assert noise.band_power(freqs, [1.0] * len(freqs), 1e-5, 1e8) == pytest.approx(1e8, rel=1e-3)

@@ -50,3 +50,30 @@ def test_failure_line_after_blank_line():
     text = "tick1 = 4e-3\n\n \nError: measure  tick2  when(WHEN) : out of interval\n"
     failure = spicerun.FAILURE.search(text)
     assert spicerun.failure_line(text, failure) == "Error: measure  tick2  when(WHEN) : out of interval"
+
+
+# ------------------------------------------------------------------------------
+# Cut-backs at a stop
+# ------------------------------------------------------------------------------
+
+STOPPED = ("3 : condition met: stop  when v(trip0) > 0.855\n"
+           "doAnalyses: Too many iterations without convergence\n\n"
+           "tran simulation interrupted\nrelease_0 = 2.0e-05\n")
+FAILED = "doAnalyses: Too many iterations without convergence\n\ntran simulation(s) aborted\n"
+
+
+def test_cut_back_at_a_stop_passes_where_stops_are_declared():
+    spicerun.check_log(STOPPED, "deck.log", stops=True)
+
+
+def test_cut_back_at_a_stop_fails_otherwise():
+    with pytest.raises(spicerun.RunError, match="Too many iterations"):
+        spicerun.check_log(STOPPED, "deck.log")
+
+
+def test_cut_back_without_a_stop_fails():
+    with pytest.raises(spicerun.RunError):
+        spicerun.check_log(FAILED, "deck.log", stops=True)
+    with pytest.raises(spicerun.RunError, match="outside a stop"):
+        spicerun.check_log(STOPPED + "doAnalyses: Too many iterations without convergence\n", "deck.log",
+                           benign="aborted", stops=True)
