@@ -3,7 +3,7 @@ Wake-up timer, SKY130, datasheet
 =====================================
 
 .. ==============================================================================
-.. datasheet.rst    Wake-up timer datasheet, first draft
+.. datasheet.rst    Wake-up timer datasheet
 .. ==============================================================================
 
 1. Description
@@ -111,143 +111,216 @@ sf       sf       1.80 V  27 C  typical
 fs       fs       1.80 V  27 C  typical
 =======  =======  ======  ====  ==================
 
+
 4. Characteristics
 ==================
 
-The figures below come from the clean-clone CI run on commit be424e5 (signoff
-run, kind models), except where another run is named. The view column gives
-what was simulated. Extracted means that the ring is Magic's extraction of
-layout/ring.py and that the handoff, start-up and output buffer are their
-schematics, as only the ring is drawn. Rows on the real-number model and on the
-trim engine's logic are not built yet and are printed as not yet measured.
+Every figure below comes from one clean-clone CI run on commit f4a1786 of
+2026-12-24 (``.ci/run``, signoff run of kind models, with signoff/standin.py
+judging the rows after drift, section 9). Extracted means that the ring is
+Magic's extraction of layout/ring.py and that the handoff, start-up and output
+buffer are their schematics, as only the ring is drawn. The model row compares
+the real-number model with ring periods on the extracted ring at the same
+corner. The logic rows come from Icarus and from the stock OpenROAD flow, on
+which no process corner bears, so they are printed under tt.
 
-The table below lists every row of the specification's locked limits with the
-project's own trip-point row at its end.
+The table below lists every row of the specification's locked limits, with the
+project's own trip-point row at its end. A blank cell is a corner that the row
+does not name. Percentages are errors or changes of the period, and
+function_typical and period_trimmed are the error from 10.00 ms after both
+trims.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 34 10 30
+   :widths: 22 20 9 9 9 9 9 13
 
    * - Row
      - Limit
-     - Figure at each corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
      - View
-     - Run
    * - function_typical
      - at most 4 %
-     - tt 0.91 % (tc 0, rng 2, fc 72)
+     - 0.906
+     -
+     -
+     -
+     -
      - extracted
-     - trim bench, CI on be424e5
    * - period_trimmed
      - at most 4 %
-     - 0.004 to 0.91 % over the five corners, tt 0.91 %, sf 0.0094 %,
-       engine fail low at every corner
+     - 0.906
+     - 0.004
+     - 0.087
+     - 0.009
+     - 0.505
      - extracted
-     - trim bench, CI on be424e5
    * - core_current
      - at most 10 nA
-     - tt 3.72 nA (tc 0, rng 2, fc 72)
+     - 3.72
+     -
+     -
+     -
+     -
      - extracted
-     - current bench, CI on be424e5
-   * - drift
+   * - drift (**not met**, out of reach)
      - at most 1500 ppm/C
-     - **Not met.** tt 40,878, ss_cold 42,065, ff_hot 30,807, sf 24,685,
-       fs 48,308 ppm/C. Out of reach, see below.
+     - 40,878
+     - 42,065
+     - 30,807
+     - 24,685
+     - 48,308
      - extracted
-     - trim bench, CI on be424e5
-   * - drift_stretch
+   * - drift_stretch (not met)
      - at most 700 ppm/C (stretch)
-     - Not met, with the figures of drift
+     - 40,878
+     - 42,065
+     - 30,807
+     - 24,685
+     - 48,308
      - extracted
-     - trim bench, CI on be424e5
    * - supply_change
      - at most 12 %
-     - 0.042 to 0.43 % over the five corners, tt 0.389 %
+     - 0.389
+     - 0.285
+     - 0.077
+     - 0.042
+     - 0.426
      - extracted
-     - trim bench, CI on be424e5
    * - charge_per_cycle
      - at least 300 fC
-     - 3261 (ff_hot) to 7232 fC
+     - 5,717
+     - 6,097
+     - 3,261
+     - 7,232
+     - 4,713
      - extracted
-     - trim bench, CI on be424e5
    * - array_span
      - at least 8
-     - 11.7 to 12.5 over the five corners
+     - 12.07
+     - 12.46
+     - 11.72
+     - 12.13
+     - 12.10
      - extracted
-     - array bench, CI on be424e5
    * - startup_one_hot
      - exactly 1 stage
-     - 1 at every corner
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - extracted
-     - start-up bench, CI on be424e5
    * - startup_first_tick
      - at most 2 periods
-     - 0.64 (ss_cold) to 1.27 (ff_hot) periods
+     - 0.82
+     - 0.64
+     - 1.27
+     - 0.87
+     - 0.82
      - extracted
-     - start-up bench, CI on be424e5
-   * - jitter (estimate)
-     - at most 500 ppm
-     - tt 381, ss_cold 443, ff_hot 416, sf 356, fs 204 ppm
+   * - jitter
+     - at most 500 ppm (estimate)
+     - 381
+     - 443
+     - 416
+     - 356
+     - 204
      - extracted
-     - jitter bench, signoff sim at each corner on 2026-12-23 (design
-       review B6), 204 to 443 ppm in CI on be424e5
-   * - jitter_stretch (estimate)
-     - at most 200 ppm (stretch)
-     - Not met, with the figures of jitter
+   * - jitter_stretch (not met)
+     - at most 200 ppm (stretch, estimate)
+     - 381
+     - 443
+     - 416
+     - 356
+     - 204
      - extracted
-     - as jitter
    * - stage_mismatch
-     - reported (stretch)
-     - sigma over mean 11.1 % over 20 samples at tt, before trim
+     - reported (stretch), sigma/mean
+     - 11.1 % (20 samples)
+     -
+     -
+     -
+     -
      - extracted
-     - stage bench, CI on be424e5
    * - model_agreement
      - at most 3 %
-     - not yet measured
-     - model
-     - none, the model is not built yet
+     - 1.05
+     - 0.82
+     - 1.57
+     - 0.93
+     - 0.66
+     - model against extracted
    * - logic_bench
      - 0 failures
-     - not yet measured
-     - logic
-     - none, the bench is not built yet
+     - 0
+     -
+     -
+     -
+     -
+     - RTL on the model
    * - logic_reset
      - 0 unknown outputs
-     - not yet measured
-     - logic
-     - none, the reset test is not built yet
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
    * - logic_route
      - 0 violations
-     - not yet measured
-     - logic
-     - none, the flow is not built yet
+     - 0
+     -
+     -
+     -
+     -
+     - routed engine
    * - logic_setup_slack
      - at least 0 ns
-     - not yet measured
-     - logic
-     - none, the flow is not built yet
+     - 79,997.8
+     -
+     -
+     -
+     -
+     - routed engine, slow
    * - logic_hold_slack
      - at least 0 ns
-     - not yet measured
-     - logic
-     - none, the flow is not built yet
-   * - trip_supply_slope (own row)
-     - within 0.08 V/V
-     - 0 to -0.029 V/V
+     - 0.21
+     -
+     -
+     -
+     -
+     - routed engine, fast
+   * - trip_supply_slope
+     - within 0.08 V/V (own row)
+     - -0.000
+     - -0.029
+     - -0.000
+     - -0.000
+     - -0.000
      - extracted
-     - unit bench, CI on be424e5
+
+The drift row is not met, and the locked limits mark it out of reach with its
+analysis and three attempts. In the kit's models neither the native at zero
+gate-source voltage nor the off PMOS falls with temperature at any corner, so
+no TC ratio of the specified charging path can flatten the period. The three
+recorded attempts were the specified sum at the flattest TC code, a trip point
+lowered from 0.70 to 0.35 V, and a trip point that rises with temperature. The
+second gave the best figure and was kept. The TC sweep picks code 0 at every
+corner, and the period falls from about 31 ms at 0 C to about 2.6 ms at 70 C at
+tt (section 8). The stretch rows of drift and jitter are not met and gate
+nothing.
 
 The jitter figures are estimates from .noise of the charging node and of the
 threshold inverter, referred through the ramp's slope, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
-The drift row is not met and is marked out of reach in the locked limits. In
-the kit's models neither the native at zero gate-source voltage nor the off
-PMOS falls with temperature at any corner, so no TC ratio of the specified
-charging path can flatten the period. Three attempts were recorded (the
-specified sum at the flattest TC code, a trip point lowered from 0.70 to
-0.35 V, and a trip point that rises with temperature). The second gave the best
-figure and was kept. The TC sweep picks code 0 at every corner.
+The trimmed codes behind these figures are those of the production trim in
+section 5, and the trim engine raised no fail at any corner. The flow's setup
+slack is large because the reference clock runs at 10 kHz.
 
 5. Trim procedure
 =================
@@ -277,27 +350,77 @@ four corners run at a time.
 
 .. include:: production_trim.rst
 
-6. Area
+The trim engine's own testbench (benches/logic.py) runs the engine in Icarus
+around the real-number model with the five corners' parameters, a case landing
+on each of the eight ranges, a tick narrower than a reference period, both
+supply ends, start toggled and raised again, and four cases in which the tick
+stops (in the range step, in the fine search, for one period, and before a
+restart). Every normal case landed within 0.87 % of 10.00 ms with fail low,
+and every stall ended with done and fail high. The reset test asserts rst_n
+at start, in the range step and in the fine search, and found no unknown bit
+on rng, fc, done or fail.
+
+6. Real-number model
+====================
+
+model/timer_model.sv gives the period against temperature, supply, the TC
+code, the range and the frequency code. Each of the five stage times is
+
+    Ts = C(fc) * integral from 0 to Vb of dV / I(V) + t_rest
+
+where C(fc) = C0 + fc Cu comes from the array's AC admittance, I(V) is the
+native branch times the range's units plus the TC code's share of the off
+PMOS, each fitted from DC node sweeps over temperature and supply, and Vb is
+the boost's onset. The rest of the stage, t_rest (the inverter's slew, the
+boost and the handoff), is a power of C / I(Vb) fitted from transients of one
+stage in the ring at two frequency codes and three temperatures. A seeded
+white term and a flicker term, eight first-order processes one decade apart
+from 10 uHz, are sized from .noise of the charging path and the threshold
+inverter. The parameters of each corner are in model/params, written by
+``make model-params`` from the model bench's own sweeps at that corner.
+
+The model bench compares the model with ring periods on the extracted ring at
+27 C, 0 C and 70 C at the trimmed code, and at 1.71 V and 1.89 V at a second
+frequency code. The table below gives its largest error and the rest of the
+stage at the trimmed codes (model figures, CI run on commit f4a1786).
+
+=======  ===========  ==============  ==============================
+Corner   Error (%)    t_rest (ms)     Codes (rng, fc, second fc)
+=======  ===========  ==============  ==============================
+tt       1.05         1.16            2, 72, 32
+ss_cold  0.82         1.50            4, 66, 26
+ff_hot   1.57         0.75            0, 40, 80
+sf       0.93         0.59            0, 87, 47
+fs       0.66         1.62            5, 51, 91
+=======  ===========  ==============  ==============================
+
+The Allan deviation of the model's tick period at tt, 27 C and 1.8 V, with the
+temperature held, is 305 to 353 ppm from 1 s to 1 hour over a 10 h record
+(``make allan``, model figure, doc/allan.rst). The fitted flicker part sets
+every point, and the white part alone would give 3.7 ppm at 1 s. A real part
+is not held at one temperature, and 1 mK moves its period by 25 to 49 ppm.
+
+7. Area
 =======
 
 The ring is drawn by layout/ring.py with klayout.db from the kit's layers. Its
 five stages are matched and placed in one orientation, and each binary weight
 is one sized cap_mim_m3_1. The drawn size printed by ``make layout`` is 781.8 by
 200.8 um (one stage 144.3 by 201.1 um), and signoff/ring.toml reports
-ring.area_um2 as 156,580 um² in the CI run on be424e5. The handoff, start-up
-block, output buffer and trim engine are not drawn yet, so the macro's total
-area is not yet known.
+ring.area_um2 as 157,020 um2 in the clean-clone CI run on commit 305ac83,
+DRC and LVS clean. The handoff, start-up block, output buffer and trim engine
+are not drawn, so the macro's total area is not known. The routed trim engine
+fits a 120 by 120 um die in the flow.
 
-7. Typical curves
+8. Typical curves
 =================
 
-The curves are drawn by ``make plots`` (doc/plots.py, with matplotlib) from the
-trim bench's results of ``make signoff``, at the codes trimmed at each corner
-on the extracted ring. They are not drawn in this draft, as no CI run of the
-present commit has been made.
+The curves are drawn by ``make plots`` (doc/plots.py) from the trim bench's
+results in the CI run on commit f4a1786, at the codes trimmed at each corner,
+on the extracted ring.
 
-The first figure gives the period against temperature from the trim bench's box
-runs at 0, 15, 27, 40, 55 and 70 C.
+The first figure gives the period against temperature from the trim bench's
+box runs at 0, 15, 27, 40, 55 and 70 C.
 
 .. image:: period_temperature.png
 
@@ -311,5 +434,17 @@ from release to trip at tt and 27 C, from the trim bench's trip-point run.
 
 .. image:: stage_ramp.png
 
-The Allan deviation from 1 s to 1 hour is drawn on the real-number model by the
-model's own make target, which is not built yet. Its figure goes here.
+The fourth figure gives the model's Allan deviation (``make allan``, model
+figure).
+
+.. image:: allan.png
+
+9. Sign-off
+===========
+
+signoff 1.6c stops its spec check at the drift row, because it opens each
+out_of_reach entry of the locked limits as a file and the entries are text.
+The rows after drift are measured and written to signoff's values.csv, and
+signoff/standin.py judges them, and the planted faults, from signoff's own
+results. Both items stand on signoff/pending with reasons that start with
+'tool:'. Only a last line of SIGNOFF PASS is signed off.

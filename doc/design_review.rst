@@ -404,27 +404,35 @@ and output buffer on their schematics.
      - A model stage time integrated to the DC trip point runs 1.5 to 17
        times short of the transient one.
      - Serious
-     - Not built yet. The model's entry on signoff/pending carries the fix:
-       the leakage integral ends at the boost's onset and the rest comes from
-       a one-stage transient at two frequency codes, with that boost time
-       printed beside the error at every corner.
-     - None yet (model on signoff/pending).
+     - The leakage integral ends at the boost's onset, and the rest of the
+       stage is a power of C / I(onset) fitted from transients of stage 0 in
+       the whole ring at fc 32 and 127 and at 0, 27 and 70 C (failures 40).
+     - Model bench in the clean-clone CI run on f4a1786: model_agreement
+       0.66 (fs) to 1.57 % (ff_hot), with the rest of the stage (boost_ms)
+       0.59 (sf) to 1.62 ms (fs) printed beside it at every corner.
    * - C5
      - A planted fault in spice/ring.spice reaches no bench but LVS, as the
        benches simulate the extraction.
      - Moderate
-     - Not built yet. The faults entry on signoff/pending carries the fix:
-       the fault that moves a figure of the model is planted in the ring's
-       drawing with a redraw, or in a schematic block.
-     - None yet (faults on signoff/pending).
+     - The fault cap_bit_order is planted in layout/ring.py (the array's
+       capacitor sides entered largest first) with ``make layout`` as its
+       build step, so every bench simulates the redrawn extraction. It fails
+       model_agreement.
+     - CI run on f4a1786: 161 % at tt, 45 % at ss_cold and 51 % at sf, no
+       figure at ff_hot and fs (failures 42, mended). After the mend,
+       ``signoff sim`` of the model bench on a patched copy of commit
+       a75c3d6 gave 55.7 % at ff_hot and 35.1 % at fs.
    * - C6
      - A white jitter term alone gives an Allan deviation known before the
        run, with no flicker floor.
      - Moderate
-     - Not built yet. The model's entry on signoff/pending carries the fix:
-       flicker fitted from a .noise sweep down to 0.1 mHz, drawn as seeded
-       processes, and the record states that temperature is held.
-     - None yet (model on signoff/pending).
+     - The model draws the flicker part, fitted from .noise sweeps that start
+       at 10 uHz, as eight seeded first-order processes one decade apart, and
+       the Allan record states that the temperature is held.
+     - ``make allan`` at tt over 10 h of model ticks: 305 to 353 ppm from 1 s
+       to 1 hour against a white-only 3.7 ppm at 1 s (doc/allan.rst,
+       failures 41); tests/test_allan.py holds white input on the
+       square-root line within 10 % and flicker input flat within 20 %.
 
 Each bench's time at its slowest corner in the clean-clone CI run on
 commit 76d455c (extracted ring; up to 20 ngspice runs shared the 8 cores):
@@ -792,3 +800,20 @@ machine, beside other work, took 137 s of wall time with 132 CPU s and 165 s
 with 157 CPU s (the bench prints both from its own run). The logic bench took
 2.3 s on a copy of the model's source with trial parameters, and its planted
 fault reruns that bench alone.
+
+The clean-clone CI run on commit f4a1786, the first with the model, logic and
+flow benches and their two faults, took 58 minutes and 286 CPU minutes
+(``time`` of .ci/run). For its first 25 minutes it shared the 8 cores with a
+box and a model bench run and a 10 h model record of the Allan target, about
+three cores. It ended on the model fault's missed catch (failures 42), before
+signoff/ring.toml, which takes about 20 s. The model bench took 597 (sf) to
+815 CPU s (ff_hot) a corner, 3,529 CPU s over the five, of which its five ring
+periods take about 40 %, its DC node sweeps about 35 % and its transients about
+20 %. Its planted fault reruns it at every corner (494 to 562 CPU s at the
+corners where it ran to the end). The flow bench took 133 CPU s and the logic
+bench a few seconds. The model therefore adds about 100 CPU minutes, against
+the 50 that the plan expected, and the whole run is over both the 30-minute
+aim and the 200 CPU minutes that a 2-core machine allows. The trim bench's
+searches remain the largest part, and the model bench's cost is the next
+place to cut (one AC deck for its four capacitances, coarser range sweeps,
+its runs spread over threads for the fault phase's wall time).

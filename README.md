@@ -39,43 +39,53 @@ stage 4 starts charging, so one period is five stage times.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 on commit
-be424e5. signoff 1.6c stopped its spec check at the drift row, which the
+The figures below come from the clean-clone CI run of 2026-12-24 on commit
+f4a1786. signoff 1.6c stops its spec check at the drift row, which the
 locked limits mark out of reach (signoff/pending, 'tool:' rows), so the rows
-after drift and the planted fault were judged from signoff's own values.csv
-and report.json by signoff/standin.py, run by hand on that build folder. The
-ring is simulated as Magic's extraction of layout/ring.py; the handoff,
-start-up and output buffer are schematics. The trim rows are taken at 27 C
-and 1.8 V at each process corner, the other rows at each corner's own
-conditions (tt, sf and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V,
-ff_hot at 70 C and 1.89 V). Only SIGNOFF PASS is signed off.
+after drift and the planted faults are judged from signoff's own values.csv
+and report.json by signoff/standin.py, which `make test` runs. The ring is
+simulated as Magic's extraction of layout/ring.py; the handoff, start-up and
+output buffer are schematics. The trim rows are taken at 27 C and 1.8 V at
+each process corner, the other rows at each corner's own conditions (tt, sf
+and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and
+1.89 V). doc/datasheet.rst gives every figure at every corner. Only SIGNOFF
+PASS is signed off.
 
-| Row | Limit | Figure (extracted ring) | Source |
-|---|---|---|---|
-| function_typical | at most 4 % | 0.91 %, tt (rng 2, fc 72) | trim bench |
-| period_trimmed | at most 4 % | 0.004 to 0.91 % over the five corners, fc 39 to 86, engine fail low | trim bench |
-| core_current | at most 10 nA | 3.72 nA at tt, at the codes trimmed there | current bench |
-| drift | at most 1500 ppm/C | 24,685 (sf) to 48,308 (fs) ppm/C, not met; out of reach after three recorded attempts | trim bench |
-| supply_change | at most 12 % | 0.042 to 0.43 % | trim bench |
-| charge_per_cycle | at least 300 fC | 3261 (ff_hot) to 7232 fC | trim bench |
-| array_span | at least 8 | 11.7 to 12.5 | array bench |
-| startup_one_hot | exactly 1 | 1 at every corner | startup bench |
-| startup_first_tick | at most 2 periods | 0.64 (ss_cold) to 1.27 (ff_hot) | startup bench |
-| jitter (estimate) | at most 500 ppm | 204 (fs) to 443 (ss_cold) ppm | jitter bench |
-| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.029 V/V | unit bench |
-| stage_mismatch | reported | sigma/mean 11.1 % over 20 samples, tt | stage bench |
-| model_agreement, logic rows | | not built yet | |
+| Row | Limit | Figure | View | Source |
+|---|---|---|---|---|
+| function_typical | at most 4 % | 0.91 %, tt (rng 2, fc 72) | extracted | trim bench |
+| period_trimmed | at most 4 % | 0.004 to 0.91 % over the five corners, engine fail low | extracted | trim bench |
+| core_current | at most 10 nA | 3.72 nA at tt, at the codes trimmed there | extracted | current bench |
+| drift | at most 1500 ppm/C | 24,685 (sf) to 48,308 (fs) ppm/C, not met; out of reach after three recorded attempts | extracted | trim bench |
+| supply_change | at most 12 % | 0.042 to 0.43 % | extracted | trim bench |
+| charge_per_cycle | at least 300 fC | 3261 (ff_hot) to 7232 fC | extracted | trim bench |
+| array_span | at least 8 | 11.7 to 12.5 | extracted | array bench |
+| startup_one_hot | exactly 1 | 1 at every corner | extracted | startup bench |
+| startup_first_tick | at most 2 periods | 0.64 (ss_cold) to 1.27 (ff_hot) | extracted | startup bench |
+| jitter (estimate) | at most 500 ppm | 204 (fs) to 443 (ss_cold) ppm | extracted | jitter bench |
+| stage_mismatch | reported | sigma/mean 11.1 % over 20 samples, tt | extracted | stage bench |
+| model_agreement | at most 3 % | 0.66 (fs) to 1.57 % (ff_hot) | model against extracted | model bench |
+| logic_bench | 0 failures | 0 (23 cases) | RTL on the model | logic bench |
+| logic_reset | 0 unknown outputs | 0 | RTL | logic bench |
+| logic_route | 0 violations | 0 | routed engine | flow bench |
+| logic_setup_slack | at least 0 ns | 79,998 ns (slow, 5 % derate) | routed engine | flow bench |
+| logic_hold_slack | at least 0 ns | 0.21 ns (fast, 5 % derate) | routed engine | flow bench |
+| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.029 V/V | extracted | unit bench |
 
-The ring is drawn by layout/ring.py (782 by 201 um, ring.area_um2 156,580
-in signoff/ring.toml), DRC and LVS clean.
+The ring is drawn by layout/ring.py (782 by 201 um, ring.area_um2 157,020
+in signoff/ring.toml, CI run on 305ac83), DRC and LVS clean. The model's
+Allan deviation at tt is 305 to 353 ppm from 1 s to 1 hour with the
+temperature held (model figure, doc/allan.rst), and the production trim met
+4 % at every corner (doc/production_trim.rst).
 
 ## Commands
 
 The project needs the `signoff` command, ngspice with its XSPICE code models
-and d_cosim, Icarus Verilog with its ngspice VPI module, Python 3 with pytest,
-the KLayout Python module (`$PYTHON_EXE`), and the sky130A PDK under
-`PDK_ROOT`. `signoff` is the project's sign-off: only a last line of
-SIGNOFF PASS is signed off.
+and d_cosim, Icarus Verilog with its ngspice VPI module, OpenROAD, Yosys and
+OpenROAD-flow-scripts (`FLOW_HOME`), Python 3 with pytest (and matplotlib
+for the plots), the KLayout Python module (`$PYTHON_EXE`), and the sky130A
+PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a last line
+of SIGNOFF PASS is signed off.
 
     make trim     # main job at tt: TC sweep, on-chip search, box, supply sweep
     make test     # measurement tests, signoff run on both configurations, stand-in
@@ -83,13 +93,23 @@ SIGNOFF PASS is signed off.
 `make trim` prints the TC, range and frequency codes it chose, the engine's
 fail flag and the trimmed tick period; a `signoff sim` run at tt on
 2026-12-23 (commit 6054dca, beside a CI run) took 31 minutes, 28 of them the
-on-chip search. The whole CI run took 195 and 211 CPU minutes, and 34 and 39
-minutes on 8 cores, in two clean-clone runs (doc/design_review.rst,
-section 8).
+on-chip search. The whole CI run on f4a1786 took 58 minutes and 286 CPU
+minutes on 8 cores, shared with other runs for part of it
+(doc/design_review.rst, section 8).
+
+Outside CI:
+
+    make production-trim   # TC sweep and search at all five corners, doc/production_trim.rst
+    make allan             # 10 h of model ticks at tt, doc/allan.rst and doc/allan.png
+    make model-params      # the model bench at all five corners, model/params/
+    make plots             # datasheet curves from the results of make signoff
+    make logic             # engine bench and reset test alone
+    make flow              # OpenROAD flow of the trim engine alone
+
 `make layout` writes build/gds/ring.gds from layout/ring.py,
 `make unit-corners` prints the charging-path figures at every corner, and
 `make crossings` runs the array and start-up benches at the corner crossings
-of benches/crossings.toml (outside CI).
+of benches/crossings.toml.
 `.ci/run` installs what it can, prints signoff/pending, and runs `make test`.
 
 ## Layout of the project
@@ -99,7 +119,9 @@ of benches/crossings.toml (outside CI).
 | spice/ | ring, handoff, startup, outbuf, timer (top level, instances only) |
 | benches/ | one deck or script a bench, and the trim engine's tester |
 | rtl/ | trim_engine.sv |
+| model/ | timer_model.sv, the real-number model, its fitted parameters and the Allan deviation script |
 | layout/ | ring.py, the klayout.db script of the ring |
+| flow/ | the OpenROAD flow script, configuration and constraints of the trim engine |
 | signoff/ | timer.toml with the locked timer.limits.toml, ring.toml for the drawn ring, pending, standin.py |
-| doc/ | design_review.rst, failures.rst |
+| doc/ | datasheet.rst, production_trim.rst, allan.rst, design_review.rst, failures.rst, plots |
 | tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
