@@ -817,3 +817,11 @@ aim and the 200 CPU minutes that a 2-core machine allows. The trim bench's
 searches remain the largest part, and the model bench's cost is the next
 place to cut (one AC deck for its four capacitances, coarser range sweeps,
 its runs spread over threads for the fault phase's wall time).
+
+The clean-clone CI run on commit d0d8c6a, alone on the 8 cores with an empty
+HOME, passed in 57 minutes 30 seconds and 285 CPU minutes, with every figure
+as in the run on f4a1786 and all three planted faults of the timer caught.
+From the build folder's file times, the spec phase ended 32 minutes after
+the start, set by the trim bench, and the fault runs took the next 25
+minutes, 20 of them the model bench rerun at every corner with the capacitor
+fault after the other two faults had ended.

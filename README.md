@@ -40,7 +40,7 @@ stage 4 starts charging, so one period is five stage times.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-24 on commit
-f4a1786. signoff 1.6c stops its spec check at the drift row, which the
+f4a1786; the passing run on d0d8c6a gave the same figures. signoff 1.6c stops its spec check at the drift row, which the
 locked limits mark out of reach (signoff/pending, 'tool:' rows), so the rows
 after drift and the planted faults are judged from signoff's own values.csv
 and report.json by signoff/standin.py, which `make test` runs. The ring is
@@ -93,9 +93,9 @@ of SIGNOFF PASS is signed off.
 `make trim` prints the TC, range and frequency codes it chose, the engine's
 fail flag and the trimmed tick period; a `signoff sim` run at tt on
 2026-12-23 (commit 6054dca, beside a CI run) took 31 minutes, 28 of them the
-on-chip search. The whole CI run on f4a1786 took 58 minutes and 286 CPU
-minutes on 8 cores, shared with other runs for part of it
-(doc/design_review.rst, section 8).
+on-chip search. The whole clean-clone CI run on d0d8c6a, alone on 8 cores,
+passed in 57 minutes 30 seconds and 285 CPU minutes, against the aims of 30
+minutes and about 200 CPU minutes (doc/design_review.rst, section 8).
 
 Outside CI:
 
