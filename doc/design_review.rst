@@ -812,7 +812,7 @@ periods take about 40 %, its DC node sweeps about 35 % and its transients about
 20 %. Its planted fault reruns it at every corner (494 to 562 CPU s at the
 corners where it ran to the end). The flow bench took 133 CPU s and the logic
 bench a few seconds. The model therefore adds about 100 CPU minutes, against
-the 50 that the plan expected, and the whole run is over both the 30-minute
+the 50 that the architecture expected, and the whole run is over both the 30-minute
 aim and the 200 CPU minutes that a 2-core machine allows. The trim bench's
 searches remain the largest part, and the model bench's cost is the next
 place to cut (one AC deck for its four capacitances, coarser range sweeps,
