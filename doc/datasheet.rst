@@ -355,8 +355,8 @@ around the real-number model with the five corners' parameters, a case landing
 on each of the eight ranges, a tick narrower than a reference period, both
 supply ends, start toggled and raised again, and four cases in which the tick
 stops (in the range step, in the fine search, for one period, and before a
-restart). Every normal case landed within 0.87 % of 10.00 ms with fail low,
-and every stall ended with done and fail high. The reset test asserts rst_n
+restart). In the CI runs on commits f4a1786 and d0d8c6a every normal case
+landed within 0.87 % of 10.00 ms with fail low, and every stall ended with done and fail high. The reset test asserts rst_n
 at start, in the range step and in the fine search, and found no unknown bit
 on rng, fc, done or fail.
 
@@ -381,7 +381,9 @@ inverter. The parameters of each corner are in model/params, written by
 
 The model bench compares the model with ring periods on the extracted ring at
 27 C, 0 C and 70 C at the trimmed code, and at 1.71 V and 1.89 V at a second
-frequency code. The table below gives its largest error and the rest of the
+frequency code. Every check point is at tc 0, the code that the TC sweep
+picks at every corner, so the model's TC dependence is not compared with the
+ring. The table below gives its largest error and the rest of the
 stage at the trimmed codes (model figures, CI run on commit f4a1786).
 
 =======  ===========  ==============  ==============================
