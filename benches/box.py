@@ -207,8 +207,9 @@ def release_trip_times(log, count, level):
 
 
 class Stage:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, top=DC_TOP):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.top = top
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def dc_deck(self, name, title, runs, cap_temp=None):
@@ -219,7 +220,7 @@ class Stage:
         control = ["set num_threads=1", f"save i(vnode) v({inverter})"]
         for file, temp, codes in runs:
             control += [f"option temp={temp}"] + set_codes(codes, self.vdd)
-            control += [f"dc vnode 0 {DC_TOP} {DC_STEP}", f"wrdata {file} i(vnode) v({inverter})"]
+            control += [f"dc vnode 0 {self.top} {DC_STEP}", f"wrdata {file} i(vnode) v({inverter})"]
 
         # Only capacitance is left in the imaginary part once the node is
         # forced, so its C is read at half the DC trip point of the last sweep.

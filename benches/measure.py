@@ -173,3 +173,41 @@ def charge_fc(cap, trip_volts):
     cap = positive(cap, "the stage capacitance")
     trip_volts = positive(trip_volts, "the trip voltage")
     return 1e15 * cap * trip_volts
+
+
+# ------------------------------------------------------------------------------
+# Frequency array
+# ------------------------------------------------------------------------------
+
+ARRAY_CODES = 128
+
+
+def array_caps(caps):
+    """One finite capacitance for each array code, code 0 first."""
+    if not isinstance(caps, (list, tuple)):
+        raise MeasureError(f"the array capacitances must be a list, got {caps!r}")
+    if len(caps) != ARRAY_CODES:
+        raise MeasureError(f"{ARRAY_CODES} array capacitances expected, got {len(caps)}")
+    return [number(cap, f"the capacitance at code {code}") for code, cap in enumerate(caps)]
+
+
+def array_lsb(caps):
+    """(C(127) - C(0)) / 127."""
+    caps = array_caps(caps)
+    return positive((caps[-1] - caps[0]) / (ARRAY_CODES - 1), "the array's LSB")
+
+
+def array_dnl(caps):
+    """DNL in LSB of every step from code k to k + 1, k = 0 to 126."""
+    caps = array_caps(caps)
+    lsb = array_lsb(caps)
+    return [(caps[code + 1] - caps[code]) / lsb - 1 for code in range(ARRAY_CODES - 1)]
+
+
+def worst_dnl(dnls):
+    """Largest |DNL| and the lower code of its step. Ties go to the lower code."""
+    if not isinstance(dnls, (list, tuple)) or not dnls:
+        raise MeasureError(f"no DNL values: {dnls!r}")
+    magnitudes = [abs(number(dnl, f"the DNL of step {code}")) for code, dnl in enumerate(dnls)]
+    worst = max(magnitudes)
+    return worst, magnitudes.index(worst)

@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -32,6 +33,14 @@ FIT_TEMPS      = (0, 15, 27, 45, 70)
 FIT_SUPPLIES   = (1.71, 1.89)
 REST_TEMPS     = (0, 27, 70)
 REST_CODES     = (32, 127)
+
+# The TC path's share of the rest, at the reference temperature and where
+# that path is strongest against the natives at every corner
+TC_FIT_TEMPS   = (27, 70)
+
+# Below this current gain the rests at the two TC codes differ by less
+# than the transients resolve.
+TC_MIN_GAIN    = 1.01
 TC_SWEEP       = 15
 DC_CODE        = 64
 RANGES         = range(8)
@@ -41,8 +50,10 @@ STAGES         = 5
 TARGET_FC      = 80
 SECOND_STEP    = 40
 
-# Check points: (temperature, supply, which code)
-CHECKS         = ((27, 1.8, 0), (0, 1.8, 0), (70, 1.8, 0), (27, 1.71, 1), (27, 1.89, 1))
+# Check points: (temperature, supply, which code). The codes are the fitted
+# point at tc 0, the second frequency code, and the fitted point at the top
+# TC code.
+CHECKS         = ((27, 1.8, 0), (0, 1.8, 0), (70, 1.8, 0), (27, 1.71, 1), (27, 1.89, 1), (27, 1.8, 2))
 
 # The transient stage runs 1.5 to 3 times the leakage integral to the DC
 # trip point, so its bound and step are sized from three times that integral.
@@ -51,6 +62,15 @@ REST_GUESS     = 3.0
 # Each ring run is bounded at 10 model periods, so a gross miss still ends
 # with a measured period.
 RING_MARGIN    = 2.5
+
+# The fits read each sweep only up to the boost onset, 0.25 to 0.43 V over
+# the corners.
+DC_TOP         = 0.7
+
+# Runs go in parallel, each ngspice on one thread. A whole-ring run holds
+# about 0.6 GB, so three a corner keep five corners within the machine's
+# memory beside the trim bench's own runs.
+WORKERS        = 3
 
 SIMPSON        = 64
 POLES_FROM_HZ  = 1e-5
@@ -158,7 +178,17 @@ def rest_part(params, temp, vdd, tc, rng, fc):
     scale = params["rest_time"] * math.exp(params["rest_time_temp"] * dt + params["rest_time_temp_2"] * dt * dt
                                            + params["rest_time_supply"] * dv)
     power = params["rest_power"] + params["rest_power_temp"] * dt + params["rest_power_temp_2"] * dt * dt
-    return scale * pace(params, temp, vdd, tc, rng, fc) ** power
+    return scale * pace(params, temp, vdd, 0, rng, fc) ** power * tc_share(params, temp, vdd, tc, rng, fc)
+
+
+def tc_share(params, temp, vdd, tc, rng, fc):
+    """Factor on the rest for the current a TC code adds at the onset."""
+    dt, dv = temp - params["temp_ref"], vdd - params["vdd_ref"]
+    top = onset(params, dt, dv)
+    ratio = node_current(params, top, dt, dv, 0, rng) / node_current(params, top, dt, dv, tc, rng)
+    power = (params["rest_power_tc"] + params["rest_power_tc_temp"] * dt
+             + params["rest_power_tc_cap"] * math.log(capacitance(params, fc) / capacitance(params, 127)))
+    return ratio ** power
 
 
 def pace(params, temp, vdd, tc, rng, fc):
@@ -218,8 +248,9 @@ def worst_error_pct(errors):
     return max(abs(measure.number(error, "a signed error")) for error in errors)
 
 
-def point_name(temp, vdd, fc):
-    return f"error_{temp:g}c_{vdd:.2f}v_fc{fc}_pct".replace(".", "v", 1)
+def point_name(temp, vdd, fc, tc=0):
+    code = f"tc{tc}_fc{fc}" if tc else f"fc{fc}"
+    return f"error_{temp:g}c_{vdd:.2f}v_{code}_pct".replace(".", "v", 1)
 
 
 # ------------------------------------------------------------------------------
@@ -293,6 +324,9 @@ NOTES = {
     "rest_power":         "power of the pace, from fc 32 and fc 127",
     "rest_power_temp":    "1/C",
     "rest_power_temp_2":  "1/C^2",
+    "rest_power_tc":      "power of I(onset, tc 0) / I(onset, tc), tc 15 against tc 0 at fc 127, 27 C",
+    "rest_power_tc_temp": "1/C, from the same at 70 C",
+    "rest_power_tc_cap":  "per ln C / C(127), from the same at fc 32",
     "white_charge":       "C, white stage variance times C Vonset, .noise",
     "flicker_level":      "h-1 of the fractional stage time, .noise down to 0.1 mHz",
 }
@@ -315,8 +349,10 @@ def write_params(path, params, heading):
 class Bench:
     def __init__(self):
         self.folder, self.header, self.netlist, self.vdd = spicerun.environment()
-        self.stages = {vdd: box.Stage(self.folder / f"stage_{vdd:.2f}".replace(".", "v"), self.header, self.netlist, vdd)
+        self.stages = {vdd: box.Stage(self.folder / f"stage_{vdd:.2f}".replace(".", "v"), self.header, self.netlist,
+                                      vdd, top=DC_TOP)
                        for vdd in (VDD_REF,) + FIT_SUPPLIES}
+        self.pool = ThreadPoolExecutor(WORKERS)
         self.walls = {}
 
     def timed(self, name, action, *args):
@@ -324,6 +360,19 @@ class Bench:
         result = action(*args)
         self.walls[name] = self.walls.get(name, 0.0) + time.monotonic() - started
         return result
+
+    def parallel(self, name, calls):
+        """Results of the calls (action, *args), WORKERS at a time, in order."""
+        started = time.monotonic()
+        runs = [self.pool.submit(*call) for call in calls]
+        try:
+            results = [run.result() for run in runs]
+        except BaseException:
+            for run in runs:
+                run.cancel()
+            raise
+        self.walls[name] = self.walls.get(name, 0.0) + time.monotonic() - started
+        return results
 
     def sweep(self, vdd, file):
         volts, currents, trip = self.stages[vdd].sweep(file)
@@ -337,26 +386,33 @@ class Bench:
                             [(f"cap_fc{fc}.txt", TEMP_REF, {"tc": 0, "rng": rng, "fc": fc})], cap_temp=TEMP_REF)
         return measure.capacitance(box.CAP_FREQUENCY, spicerun.printed(log, "admittance"))
 
-    def ranges(self):
-        """Leakage integral of every range at 27 C and the nominal supply."""
-        runs = [(f"range_{rng}.txt", TEMP_REF, {"tc": 0, "rng": rng, "fc": DC_CODE}) for rng in RANGES]
-        self.stages[VDD_REF].dc_deck("dc_ranges", "Node sweeps of each range", runs)
+    def range_sweeps(self, codes):
+        runs = [(f"range_{rng}.txt", TEMP_REF, {"tc": 0, "rng": rng, "fc": DC_CODE}) for rng in codes]
+        self.stages[VDD_REF].dc_deck(f"dc_ranges_{codes[0]}_{codes[-1]}", "Node sweeps of ranges "
+                                     f"{codes[0]} to {codes[-1]}", runs)
+
+    def caps_and_ranges(self, cap_codes):
+        """Node capacitance at each code, and the leakage integral of every range at 27 C."""
+        halves = (RANGES[:len(RANGES) // 2], RANGES[len(RANGES) // 2:])
+        results = self.parallel("dc", [(self.capacitance, fc, 0) for fc in cap_codes]
+                                + [(self.range_sweeps, codes) for codes in halves])
         integrals = {}
         for rng in RANGES:
             volts, currents, trip = self.sweep(VDD_REF, f"range_{rng}.txt")
             integrals[rng] = leak_integral(volts, currents, trip)
             if integrals[rng] is None:
                 raise ModelError(f"range {rng} stops charging below its onset")
-        return integrals
+        return dict(zip(cap_codes, results)), integrals
 
     def branches(self, rng):
         """Native and PMOS fits at every fit temperature and supply."""
-        runs = [(f"t{temp}_tc{tc}.txt", temp, {"tc": tc, "rng": rng, "fc": DC_CODE})
-                for temp in FIT_TEMPS for tc in (0, TC_SWEEP)]
-        self.stages[VDD_REF].dc_deck(f"dc_temps_rng{rng}", f"Node sweeps over temperature at range {rng}", runs)
-        for vdd in FIT_SUPPLIES:
-            runs = [(f"s_tc{tc}.txt", TEMP_REF, {"tc": tc, "rng": rng, "fc": DC_CODE}) for tc in (0, TC_SWEEP)]
-            self.stages[vdd].dc_deck(f"dc_supply_rng{rng}", f"Node sweeps at {vdd} V, range {rng}", runs)
+        calls = [(self.stages[VDD_REF].dc_deck, f"dc_t{temp}_rng{rng}", f"Node sweeps at {temp} C, range {rng}",
+                  [(f"t{temp}_tc{tc}.txt", temp, {"tc": tc, "rng": rng, "fc": DC_CODE}) for tc in (0, TC_SWEEP)])
+                 for temp in FIT_TEMPS]
+        calls += [(self.stages[vdd].dc_deck, f"dc_supply_rng{rng}", f"Node sweeps at {vdd} V, range {rng}",
+                   [(f"s_tc{tc}.txt", TEMP_REF, {"tc": tc, "rng": rng, "fc": DC_CODE}) for tc in (0, TC_SWEEP)])
+                  for vdd in FIT_SUPPLIES]
+        self.parallel("dc", calls)
 
         fits = {}
         for key, vdd, temp, prefix in ([(("t", temp), VDD_REF, temp, f"t{temp}") for temp in FIT_TEMPS]
@@ -394,25 +450,30 @@ class Bench:
 
     def transients(self, rng, params):
         """Release-to-trip times at the rest fit's temperatures, codes and supplies."""
-        times = {}
+        calls, keys = [], []
         for vdd in (VDD_REF,) + FIT_SUPPLIES:
             temps = REST_TEMPS if vdd == VDD_REF else (TEMP_REF,)
-            codes = REST_CODES if vdd == VDD_REF else REST_CODES[-1:]
             for temp in temps:
-                sets = [{"tc": 0, "rng": rng, "fc": fc} for fc in codes]
-                expected = [REST_GUESS * capacitance(params, fc) * leak_part(params, temp, vdd, 0, rng) for fc in codes]
-                name = f"tran_{temp}c_rng{rng}"
-                measured = self.handoff_times(vdd, name, temp, sets, expected)
-                for fc, seconds in zip(codes, measured):
-                    if seconds is None:
-                        raise ModelError(f"stage 0 did not trip within its bound at {temp} C, {vdd} V, fc {fc}")
-                    times[(temp, vdd, fc)] = seconds
+                codes = [(0, fc) for fc in (REST_CODES if vdd == VDD_REF else REST_CODES[-1:])]
+                if vdd == VDD_REF and temp in TC_FIT_TEMPS:
+                    codes += [(TC_SWEEP, fc) for fc in (REST_CODES if temp == TEMP_REF else REST_CODES[-1:])]
+                sets = [{"tc": tc, "rng": rng, "fc": fc} for tc, fc in codes]
+                expected = [REST_GUESS * capacitance(params, fc) * leak_part(params, temp, vdd, tc, rng)
+                            for tc, fc in codes]
+                calls.append((self.handoff_times, vdd, f"tran_{temp}c_rng{rng}", temp, sets, expected))
+                keys.append((temp, vdd, codes))
+        times = {}
+        for (temp, vdd, codes), measured in zip(keys, self.parallel("transients", calls)):
+            for (tc, fc), seconds in zip(codes, measured):
+                if seconds is None:
+                    raise ModelError(f"stage 0 did not trip within its bound at {temp} C, {vdd} V, tc {tc}, fc {fc}")
+                times[(temp, vdd, tc, fc)] = seconds
         return times
 
 
 def fit(bench, rng, integrals, caps):
     """Every parameter but the noise, from the sweeps at range rng."""
-    fits = bench.timed("dc", bench.branches, rng)
+    fits = bench.branches(rng)
     params = {"temp_ref": TEMP_REF, "vdd_ref": VDD_REF, "c_zero": caps[0], "c_unit": (caps[127] - caps[0]) / 127}
 
     dts = [temp - TEMP_REF for temp in FIT_TEMPS]
@@ -440,7 +501,7 @@ def fit(bench, rng, integrals, caps):
     params.update({"boost_onset": level, "boost_onset_temp": slope, "boost_onset_temp_2": curve,
                    "boost_onset_supply": supply})
 
-    times = bench.timed("transients", bench.transients, rng, params)
+    times = bench.transients(rng, params)
     params.update(rest_fit(params, times, rng, caps))
     return params, times
 
@@ -470,7 +531,7 @@ def rest_fit(params, times, rng, caps):
         rests = {}
         for fc in REST_CODES:
             leak = capacitance(params, fc) * leak_part(params, temp, VDD_REF, 0, rng)
-            rests[fc] = times[(temp, VDD_REF, fc)] - leak
+            rests[fc] = times[(temp, VDD_REF, 0, fc)] - leak
             if rests[fc] <= 0:
                 raise ModelError(f"the transient at {temp} C, fc {fc} is shorter than its leakage integral")
         power = math.log(rests[high] / rests[low]) / math.log(capacitance(params, high) / capacitance(params, low))
@@ -484,11 +545,37 @@ def rest_fit(params, times, rng, caps):
     supply_logs = [log_scale]
     for vdd in FIT_SUPPLIES:
         leak = capacitance(params, high) * leak_part(params, TEMP_REF, vdd, 0, rng)
-        rest = times[(TEMP_REF, vdd, high)] - leak
+        rest = times[(TEMP_REF, vdd, 0, high)] - leak
         if rest <= 0:
             raise ModelError(f"the transient at {vdd} V is shorter than its leakage integral")
         supply_logs.append(math.log(rest) - fitted["rest_power"] * math.log(pace(trial, TEMP_REF, vdd, 0, rng, high)))
     _, fitted["rest_time_supply"] = polynomial([0.0] + [vdd - VDD_REF for vdd in FIT_SUPPLIES], supply_logs, 1)
+
+    # The rest follows the charging current more closely than the frequency
+    # code's power says, so the current a TC code adds has its own power,
+    # from the top TC code against tc 0. That power moves with the node's C
+    # (both codes at 27 C) and with temperature (fc 127 at 70 C).
+    powers = {}
+    for temp in TC_FIT_TEMPS:
+        dt = temp - TEMP_REF
+        top = onset(params, dt, 0.0)
+        gain = node_current(params, top, dt, 0.0, TC_SWEEP, rng) / node_current(params, top, dt, 0.0, 0, rng)
+        if gain < TC_MIN_GAIN:
+            raise ModelError(f"tc {TC_SWEEP} adds {100 * (gain - 1):.3g} % to the onset current at {temp} C, "
+                             "too little to fit its share of the rest")
+        for fc in (REST_CODES if temp == TEMP_REF else (high,)):
+            rests = []
+            for tc in (0, TC_SWEEP):
+                leak = capacitance(params, fc) * leak_part(params, temp, VDD_REF, tc, rng)
+                rests.append(times[(temp, VDD_REF, tc, fc)] - leak)
+                if rests[-1] <= 0:
+                    raise ModelError(f"the transient at {temp} C, tc {tc}, fc {fc} is shorter than its leakage integral")
+            powers[(temp, fc)] = math.log(rests[0] / rests[1]) / math.log(gain)
+    hot = TC_FIT_TEMPS[-1]
+    fitted["rest_power_tc"] = powers[(TEMP_REF, high)]
+    fitted["rest_power_tc_temp"] = (powers[(hot, high)] - powers[(TEMP_REF, high)]) / (hot - TEMP_REF)
+    fitted["rest_power_tc_cap"] = ((powers[(TEMP_REF, high)] - powers[(TEMP_REF, low)])
+                                   / math.log(capacitance(params, high) / capacitance(params, low)))
     return fitted
 
 
@@ -554,7 +641,7 @@ def model_period(vvp, params_path, temp, vdd, codes, periods=2):
 
 def ring_period(ring_bench, temp, vdd, codes, expected):
     tc, rng, fc = codes
-    name = f"ring_{temp}c_{vdd:.2f}v_fc{fc}".replace(".", "v")
+    name = point_name(temp, vdd, fc, tc).replace("error_", "ring_").removesuffix("_pct")
     try:
         return trim.trimmed_period(ring_bench, name, {"tc": tc, "rng": rng, "fc": fc}, temp, vdd,
                                    RING_MARGIN * expected)
@@ -592,8 +679,7 @@ def main():
     started = time.monotonic()
     bench = Bench()
     bench.temp = corner_temperature(bench.header)
-    caps = {fc: bench.timed("dc", bench.capacitance, fc, 0) for fc in sorted({0, 127} | set(REST_CODES))}
-    integrals = bench.timed("dc", bench.ranges)
+    caps, integrals = bench.caps_and_ranges(sorted({0, 127} | set(REST_CODES)))
 
     # first range from the leakage integral alone, then from the fitted model
     guess = min(RANGES, key=lambda rng: abs(math.log(STAGES * REST_GUESS * (caps[0] + DC_CODE * (caps[127] - caps[0]) / 127)
@@ -604,7 +690,7 @@ def main():
         print(f"model: refitting at range {rng}, the first fit ran at range {guess}", file=sys.stderr)
         params, times = fit(bench, rng, integrals, caps)
         rng, fc = pick_range(params, TEMP_REF, VDD_REF, 0)
-    codes = [(0, rng, fc), (0, rng, second_code(fc))]
+    codes = [(0, rng, fc), (0, rng, second_code(fc)), (TC_SWEEP, rng, fc)]
 
     white, level, noise_figures = bench.timed("noise", noise_levels, bench, params, codes[0])
     params["white_charge"] = white
@@ -619,12 +705,14 @@ def main():
     # check points
     vvp = compile_model(bench.folder)
     ring_bench = trim.Bench()
+    models = [model_period(vvp, params_path, temp, vdd, codes[which]) for temp, vdd, which in CHECKS]
+    rings = bench.parallel("ring", [(ring_period, ring_bench, temp, vdd, codes[which], model)
+                                    for (temp, vdd, which), model in zip(CHECKS, models)])
+    bench.pool.shutdown()
     errors, figures = {}, {}
-    for temp, vdd, which in CHECKS:
+    for (temp, vdd, which), model, ring in zip(CHECKS, models, rings):
         point = codes[which]
-        model = model_period(vvp, params_path, temp, vdd, point)
-        ring = bench.timed("ring", ring_period, ring_bench, temp, vdd, point, model)
-        name = point_name(temp, vdd, point[2])
+        name = point_name(temp, vdd, point[2], point[0])
         errors[name] = signed_error_pct(model, ring)
         figures[name.replace("error_", "ring_").replace("_pct", "_ms")] = ring * 1e3
         figures[name.replace("error_", "model_").replace("_pct", "_ms")] = model * 1e3

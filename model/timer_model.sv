@@ -63,6 +63,8 @@ module timer_model (
     // rest of the stage (one-stage transients at two frequency codes)
     // The inverter's slew past the onset grows near the square root of the
     // node's C / I, so the rest is a power of that pace, fitted per temperature.
+    // The current a TC code adds shortens it nearly in proportion, so that
+    // current has its own power, from one transient at the top TC code.
     real rest_time;                 // s, at the reference pace
     real rest_time_temp;            // 1/C, ln of the rest
     real rest_time_temp_2;          // 1/C^2
@@ -71,6 +73,9 @@ module timer_model (
     real rest_power;
     real rest_power_temp;           // 1/C
     real rest_power_temp_2;         // 1/C^2
+    real rest_power_tc;             // power of the current ratio a TC code brings
+    real rest_power_tc_temp;        // 1/C
+    real rest_power_tc_cap;         // per ln C / C(127)
 
     // noise (.noise of the charging path and the threshold inverter)
     real white_charge;              // C, stage variance times the stage charge
@@ -191,6 +196,9 @@ module timer_model (
         rest_power         = lookup("rest_power");
         rest_power_temp    = lookup("rest_power_temp");
         rest_power_temp_2  = lookup("rest_power_temp_2");
+        rest_power_tc      = lookup("rest_power_tc");
+        rest_power_tc_temp = lookup("rest_power_tc_temp");
+        rest_power_tc_cap  = lookup("rest_power_tc_cap");
         white_charge       = lookup("white_charge");
         flicker_level      = lookup("flicker_level");
     endtask
@@ -201,7 +209,8 @@ module timer_model (
     //   Ts       = C(fc) * integral from 0 to Vb of dV / I(V)  +  rest
     //   I(V)     = units(rng) In(V) + tc Ip(V)
     //   ln In(V) = ln i_native + a1 dT + a2 dT^2 + s dVdd - f(dT) V - b V^2
-    //   rest     = rest_time(dT, dVdd) * (C / (I(Vb) rest_pace)) ^ p(dT)
+    //   rest     = rest_time(dT, dVdd) * (C / (I0(Vb) rest_pace)) ^ p(dT) * (I0(Vb) / I(Vb)) ^ q(dT, C)
+    //   I0(V)    = I(V) at tc 0
 
     function automatic real branch(input real volts, input real current, input real temp, input real temp_2,
                                    input real supply, input real fall, input real fall_temp,
@@ -232,7 +241,7 @@ module timer_model (
 
     function automatic real stage_seconds(input real supply, input real temp,
                                           input int tc_code, input int range_code, input int fc_code);
-        real dt, dv, top, step, total, weight, cap, rest, power;
+        real dt, dv, top, step, total, weight, cap, rest, power, native, share;
         dt  = temp - temp_ref;
         dv  = supply - vdd_ref;
         top = onset(dt, dv);
@@ -250,7 +259,10 @@ module timer_model (
         // inverter slew, boost and handoff
         rest  = rest_time * $exp(rest_time_temp * dt + rest_time_temp_2 * dt * dt + rest_time_supply * dv);
         power = rest_power + rest_power_temp * dt + rest_power_temp_2 * dt * dt;
-        rest  = rest * $pow(cap / (node_current(top, dt, dv, tc_code, range_code) * rest_pace), power);
+        native = node_current(top, dt, dv, 0, range_code);
+        share  = rest_power_tc + rest_power_tc_temp * dt + rest_power_tc_cap * $ln(cap / capacitance(127));
+        rest   = rest * $pow(cap / (native * rest_pace), power)
+                      * $pow(native / node_current(top, dt, dv, tc_code, range_code), share);
         return cap * total + rest;
     endfunction
 

@@ -98,27 +98,63 @@ def test_leak_integral_of_an_exponential():
     assert model.leak_part(params, 27.0, 1.8, 0, 2) == pytest.approx(expected, rel=1e-7)
 
 
-def test_rest_fit_recovers_its_own_model():
-    # transient times made by the model itself must give back its rest
-    rng = 2
+def own_transients(params, rng):
+    """Transient times made by the model itself, keyed as the bench keys them."""
     times = {}
+    top = model.REST_CODES[-1]
     for temp in model.REST_TEMPS:
         for fc in model.REST_CODES:
-            times[(temp, model.VDD_REF, fc)] = model.stage_seconds(PARAMS, temp, model.VDD_REF, 0, rng, fc)
+            times[(temp, model.VDD_REF, 0, fc)] = model.stage_seconds(params, temp, model.VDD_REF, 0, rng, fc)
     for vdd in model.FIT_SUPPLIES:
-        fc = model.REST_CODES[-1]
-        times[(model.TEMP_REF, vdd, fc)] = model.stage_seconds(PARAMS, model.TEMP_REF, vdd, 0, rng, fc)
+        times[(model.TEMP_REF, vdd, 0, top)] = model.stage_seconds(params, model.TEMP_REF, vdd, 0, rng, top)
+    for temp in model.TC_FIT_TEMPS:
+        for fc in (model.REST_CODES if temp == model.TEMP_REF else (top,)):
+            times[(temp, model.VDD_REF, model.TC_SWEEP, fc)] = model.stage_seconds(
+                params, temp, model.VDD_REF, model.TC_SWEEP, rng, fc)
+    return times
+
+
+def test_rest_fit_recovers_its_own_model():
+    rng = 2
     caps = {fc: model.capacitance(PARAMS, fc) for fc in model.REST_CODES}
-    fitted = dict(PARAMS, **model.rest_fit(PARAMS, times, rng, caps))
-    for temp, vdd, fc in ((0, 1.8, 80), (70, 1.8, 40), (27, 1.71, 100), (45, 1.89, 64)):
-        assert model.stage_seconds(fitted, temp, vdd, 0, rng, fc) == pytest.approx(
-            model.stage_seconds(PARAMS, temp, vdd, 0, rng, fc), rel=1e-6)
+    fitted = dict(PARAMS, **model.rest_fit(PARAMS, own_transients(PARAMS, rng), rng, caps))
+    assert fitted["rest_power_tc"] == pytest.approx(PARAMS["rest_power_tc"], rel=1e-6)
+    assert fitted["rest_power_tc_temp"] == pytest.approx(PARAMS["rest_power_tc_temp"], rel=1e-6)
+    assert fitted["rest_power_tc_cap"] == pytest.approx(PARAMS["rest_power_tc_cap"], rel=1e-6)
+    for temp, vdd, tc, fc in ((0, 1.8, 0, 80), (70, 1.8, 0, 40), (27, 1.71, 0, 100), (45, 1.89, 0, 64),
+                              (27, 1.8, 15, 72), (0, 1.8, 8, 30)):
+        assert model.stage_seconds(fitted, temp, vdd, tc, rng, fc) == pytest.approx(
+            model.stage_seconds(PARAMS, temp, vdd, tc, rng, fc), rel=1e-6)
+
+
+def test_tc_share_known_answer():
+    # one TC unit equal to the natives at the onset doubles the current
+    params = dict(PARAMS, native_temp=0.0, native_temp_2=0.0, native_supply=0.0, native_fall=0.0,
+                  native_fall_temp=0.0, native_fall_temp_2=0.0, native_bend=0.0, i_native=1e-9,
+                  pmos_temp=0.0, pmos_temp_2=0.0, pmos_supply=0.0, pmos_fall=0.0, pmos_fall_temp=0.0,
+                  pmos_fall_temp_2=0.0, pmos_bend=0.0, i_pmos=1e-9, range_units_2=1.0, rest_power_tc=0.8,
+                  rest_power_tc_temp=-0.002, rest_power_tc_cap=-0.1, boost_onset_temp=0.0,
+                  boost_onset_temp_2=0.0, c_zero=0.0, c_unit=1e-13)
+    assert model.tc_share(params, 27.0, 1.8, 0, 2, 127) == pytest.approx(1.0)
+    assert model.tc_share(params, 27.0, 1.8, 1, 2, 127) == pytest.approx(0.5 ** 0.8, rel=1e-9)
+    assert model.tc_share(params, 27.0, 1.8, 3, 2, 127) == pytest.approx(0.25 ** 0.8, rel=1e-9)
+    assert model.tc_share(params, 77.0, 1.8, 1, 2, 127) == pytest.approx(0.5 ** 0.7, rel=1e-9)
+    # a node of C(127) / e raises the power by 0.1
+    assert model.tc_share(params, 27.0, 1.8, 1, 2, 127 / math.e) == pytest.approx(0.5 ** 0.9, rel=1e-9)
 
 
 def test_rest_shorter_than_the_leak_fails():
-    times = {(temp, vdd, fc): 1e-6 for temp in model.REST_TEMPS for vdd in (1.71, 1.8, 1.89) for fc in model.REST_CODES}
+    times = {(temp, vdd, tc, fc): 1e-6 for temp in model.REST_TEMPS for vdd in (1.71, 1.8, 1.89)
+             for tc in (0, model.TC_SWEEP) for fc in model.REST_CODES}
     with pytest.raises(model.ModelError, match="shorter"):
         model.rest_fit(PARAMS, times, 2, {fc: model.capacitance(PARAMS, fc) for fc in model.REST_CODES})
+
+
+def test_tc_fit_needs_a_tc_current():
+    params = dict(PARAMS, i_pmos=1e-6 * PARAMS["i_pmos"])
+    caps = {fc: model.capacitance(params, fc) for fc in model.REST_CODES}
+    with pytest.raises(model.ModelError, match="too little"):
+        model.rest_fit(params, own_transients(params, 2), 2, caps)
 
 
 def test_range_pick_lands_near_ten_ms():
@@ -176,6 +212,7 @@ def test_corner_temperature(tmp_path):
 
 def test_point_names():
     assert model.point_name(0, 1.71, 40) == "error_0c_1v71v_fc40_pct"
+    assert model.point_name(27, 1.8, 72, 15) == "error_27c_1v80v_tc15_fc72_pct"
 
 
 # ------------------------------------------------------------------------------
