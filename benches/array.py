@@ -64,14 +64,7 @@ def run(folder, header, netlist, vdd):
 
 
 def main():
-    try:
-        figures = run(*spicerun.environment())
-    except (spicerun.RunError, ringnet.NetlistError, measure.MeasureError) as error:
-        print(f"array: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spicerun.bench_main("array", run, (ringnet.NetlistError, measure.MeasureError))
 
 
 if __name__ == "__main__":

@@ -134,15 +134,8 @@ def equal_time_points(volts, currents, count):
 
 
 def main():
-    try:
-        figures = run(*spicerun.environment())
-    except (spicerun.RunError, noise.MeasureError, ringnet.NetlistError) as error:
-        print(f"jitter: {error}", file=sys.stderr)
-        return 1
-    print("# period_ppm and its parts are estimates from .noise and the ramp's slopes")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spicerun.bench_main("jitter", run, (noise.MeasureError, ringnet.NetlistError),
+                               "# period_ppm and its parts are estimates from .noise and the ramp's slopes")
 
 
 def run(folder, header, netlist, vdd, codes=CODES):

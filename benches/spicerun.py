@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -39,6 +40,20 @@ def environment():
         if not path.is_file():
             raise RunError(f"{path} is missing")
     return folder, header, netlist, vdd
+
+
+def bench_main(name, run, errors, heading=None):
+    """Exit status of a command bench: run(folder, header, netlist, vdd) printed as name = value."""
+    try:
+        figures = run(*environment())
+    except (RunError,) + tuple(errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    if heading:
+        print(heading)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def simulate(lines, deck, sparse=False, benign=None, stops=False):

@@ -146,14 +146,7 @@ def run(folder, header, netlist, vdd):
 
 
 def main():
-    try:
-        figures = run(*spicerun.environment())
-    except (spicerun.RunError, ringnet.NetlistError) as error:
-        print(f"unit: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spicerun.bench_main("unit", run, (ringnet.NetlistError,))
 
 
 if __name__ == "__main__":

@@ -372,8 +372,12 @@ where C(fc) = C0 + fc Cu comes from the array's AC admittance, I(V) is the
 native branch times the range's units plus the TC code's share of the off
 PMOS, each fitted from DC node sweeps over temperature and supply, and Vb is
 the boost's onset. The rest of the stage, t_rest (the inverter's slew, the
-boost and the handoff), is a power of C / I(Vb) fitted from transients of one
-stage in the ring at two frequency codes and three temperatures. A seeded
+boost and the handoff), is a power of C / I0(Vb), where I0 is the current at
+tc 0, fitted from transients of one stage in the ring at two frequency codes
+and three temperatures. The rest falls with the charging current faster than
+with the node's C, so the current that the TC code adds enters t_rest with a
+power of its own, fitted from transients at tc 15 (fc 32 and 127 at 27 C,
+fc 127 at 70 C). A seeded
 white term and a flicker term, eight first-order processes one decade apart
 from 10 uHz, are sized from .noise of the charging path and the threshold
 inverter. The parameters of each corner are in model/params, written by

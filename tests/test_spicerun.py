@@ -77,3 +77,39 @@ def test_cut_back_without_a_stop_fails():
     with pytest.raises(spicerun.RunError, match="outside a stop"):
         spicerun.check_log(STOPPED + "doAnalyses: Too many iterations without convergence\n", "deck.log",
                            benign="aborted", stops=True)
+
+
+# ------------------------------------------------------------------------------
+# Command bench entry
+# ------------------------------------------------------------------------------
+
+def bench_environment(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_bench_main_prints_its_figures(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    assert spicerun.bench_main("unit", lambda folder, header, netlist, vdd: {"trip_v": vdd / 4}, ()) == 0
+    assert capsys.readouterr().out == "trip_v = 0.45\n"
+
+
+def test_bench_main_fails_on_a_bench_error(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+
+    def broken(*_):
+        raise ValueError("no trip edge")
+
+    assert spicerun.bench_main("unit", broken, (ValueError,)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "unit: no trip edge" in captured.err
+
+
+def test_bench_main_fails_without_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert spicerun.bench_main("array", lambda *_: {"span": 12.0}, ()) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
