@@ -117,17 +117,18 @@ fs       fs       1.80 V  27 C  typical
 
 Every figure below comes from one clean-clone CI run on commit f4a1786 of
 2026-12-24 (``.ci/run``, signoff run of kind models, with signoff/standin.py
-judging the rows after drift, section 9). Extracted means that the ring is
-Magic's extraction of layout/ring.py and that the handoff, start-up and output
-buffer are their schematics, as only the ring is drawn. The model row compares
-the real-number model with ring periods on the extracted ring at the same
-corner. The logic rows come from Icarus and from the stock OpenROAD flow, on
-which no process corner bears, so they are printed under tt.
+judging the rows after drift, section 9). The CI run on commit b7a6d1f gave
+the same figures and added array_dnl. Extracted means that the ring is Magic's
+extraction of layout/ring.py and that the handoff, start-up and output buffer
+are their schematics, as only the ring is drawn. The model row compares the
+real-number model with ring periods on the extracted ring at the same corner.
+The logic rows come from Icarus and from the stock OpenROAD flow, on which no
+process corner bears, so they are printed under tt.
 
 The table below lists every row of the specification's locked limits, with the
-project's own trip-point row at its end. A blank cell is a corner that the row
-does not name. Percentages are errors or changes of the period, and
-function_typical and period_trimmed are the error from 10.00 ms after both
+project's own trip-point and array rows at its end. A blank cell is a corner
+that the row does not name. Percentages are errors or changes of the period,
+and function_typical and period_trimmed are the error from 10.00 ms after both
 trims.
 
 .. list-table::
@@ -302,6 +303,14 @@ trims.
      - -0.000
      - -0.000
      - extracted
+   * - array_dnl
+     - at most 1 LSB (own row)
+     - 0.56
+     - 0.40
+     - 0.76
+     - 0.56
+     - 0.56
+     - extracted
 
 The drift row is not met, and the locked limits mark it out of reach with its
 analysis and three attempts. In the kit's models neither the native at zero
@@ -384,21 +393,21 @@ inverter. The parameters of each corner are in model/params, written by
 ``make model-params`` from the model bench's own sweeps at that corner.
 
 The model bench compares the model with ring periods on the extracted ring at
-27 C, 0 C and 70 C at the trimmed code, and at 1.71 V and 1.89 V at a second
-frequency code. Every check point is at tc 0, the code that the TC sweep
-picks at every corner, so the model's TC dependence is not compared with the
-ring. The table below gives its largest error and the rest of the
-stage at the trimmed codes (model figures, CI run on commit f4a1786).
+six points: 27 C, 0 C and 70 C at the code that the model picks for 10 ms,
+1.71 V and 1.89 V at a second frequency code, and 27 C at that code with
+tc 15. The table below gives its largest error, the error at tc 15 and the
+rest of the stage at the picked codes (model figures, CI run on commit
+b7a6d1f).
 
-=======  ===========  ==============  ==============================
-Corner   Error (%)    t_rest (ms)     Codes (rng, fc, second fc)
-=======  ===========  ==============  ==============================
-tt       1.05         1.16            2, 72, 32
-ss_cold  0.82         1.50            4, 66, 26
-ff_hot   1.57         0.75            0, 40, 80
-sf       0.93         0.59            0, 87, 47
-fs       0.66         1.62            5, 51, 91
-=======  ===========  ==============  ==============================
+=======  ===========  =============  ==============  ==============================
+Corner   Error (%)    tc 15 (%)      t_rest (ms)     Codes (rng, fc, second fc)
+=======  ===========  =============  ==============  ==============================
+tt       1.05         -0.86          1.16            2, 72, 32
+ss_cold  0.82         -0.69          1.50            4, 66, 26
+ff_hot   1.57         -1.29          0.75            0, 40, 80
+sf       0.93         -0.67          0.59            0, 87, 47
+fs       0.66         -0.65          1.62            5, 51, 91
+=======  ===========  =============  ==============  ==============================
 
 The Allan deviation of the model's tick period at tt, 27 C and 1.8 V, with the
 temperature held, is 305 to 353 ppm from 1 s to 1 hour over a 10 h record

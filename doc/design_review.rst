@@ -407,21 +407,29 @@ and output buffer on their schematics.
      - The leakage integral ends at the boost's onset, and the rest of the
        stage is a power of C / I(onset) fitted from transients of stage 0 in
        the whole ring at fc 32 and 127 and at 0, 27 and 70 C (failures 40).
-     - Model bench in the clean-clone CI run on f4a1786: model_agreement
-       0.66 (fs) to 1.57 % (ff_hot), with the rest of the stage (boost_ms)
-       0.59 (sf) to 1.62 ms (fs) printed beside it at every corner.
+       The current that a TC code adds enters the rest with its own power,
+       fitted from transients at tc 15 (failures 44).
+     - Model bench in the clean-clone CI run on b7a6d1f: model_agreement
+       0.66 (fs) to 1.57 % (ff_hot) over six check points, the point at
+       tc 15 within -0.65 to -1.29 %, with the rest of the stage
+       (boost_ms) 0.59 (sf) to 1.62 ms (fs) printed beside it at every
+       corner.
    * - C5
      - A planted fault in spice/ring.spice reaches no bench but LVS, as the
        benches simulate the extraction.
      - Moderate
      - The fault cap_bit_order is planted in layout/ring.py (the array's
        capacitor sides entered largest first) with ``make layout`` as its
-       build step, so every bench simulates the redrawn extraction. It fails
-       model_agreement.
-     - CI run on f4a1786: 161 % at tt, 45 % at ss_cold and 51 % at sf, no
-       figure at ff_hot and fs (failures 42, mended). After the mend,
-       ``signoff sim`` of the model bench on a patched copy of commit
-       a75c3d6 gave 55.7 % at ff_hot and 35.1 % at fs.
+       build step, so every bench simulates the redrawn extraction. It moves
+       the node capacitance of every code between 0 and 127, which the model
+       takes as C0 + fc Cu. The project's row array_dnl (every code of the
+       array simulated) catches it, and it fails model_agreement as well.
+     - CI run on b7a6d1f: array_dnl 125.9 LSB at every corner against the
+       clean 0.40 to 0.76 LSB, in 354 CPU s over the five corners. Earlier,
+       with model_agreement as its row, the CI run on f4a1786 gave 161 % at
+       tt, 45 % at ss_cold and 51 % at sf (failures 42), and ``signoff sim``
+       on a patched copy of commit a75c3d6 gave 55.7 % at ff_hot and 35.1 %
+       at fs.
    * - C6
      - A white jitter term alone gives an Allan deviation known before the
        run, with no flicker floor.
@@ -825,3 +833,80 @@ From the build folder's file times, the spec phase ended 32 minutes after
 the start, set by the trim bench, and the fault runs took the next 25
 minutes, 20 of them the model bench rerun at every corner with the capacitor
 fault after the other two faults had ended.
+
+The clean-clone CI run on commit b7a6d1f, alone on the 8 cores with an empty
+HOME, passed (timer SIGNOFF OPEN only on pending items, stand-in PASS with all
+three faults caught, ring SIGNOFF PASS) in 40 minutes 41 seconds and 270 CPU
+minutes (``time`` of .ci/run). Three changes came before it. The model bench
+runs its decks three at a time and sweeps its nodes to 0.7 V instead of 1 V
+(its fits read them only up to the onset, 0.25 to 0.43 V). Its wall time at tt
+was 722 s in the CI run on commit 38bb175 and 466 s in this one. It also
+gained a sixth check point at tc 15 and three transients (failures 44), so its
+CPU time over the five corners rose from 3,529 s (CI run on f4a1786) to 3,904
+s. The planted capacitor fault is caught by the new array_dnl row, so its run
+reruns the array bench (354 CPU s) instead of the model bench at every corner
+(about 2,600 CPU s), and the fault phase took 413 s against 25 minutes in the
+CI run on d0d8c6a. The spec phase took 1,998 s, set by the trim bench as
+before. The CPU time of each bench in this run, read from /proc every 2 s, is
+given below at its slowest corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Slowest corner
+     - CPU (s)
+     - All corners (CPU s)
+   * - trim (search alone 1,796 s of wall time at fs)
+     - fs
+     - 2,008
+     - 9,127
+   * - model
+     - ff_hot
+     - 922
+     - 3,904
+   * - startup
+     - ss_cold
+     - 245
+     - 690
+   * - current
+     - tt (its only corner)
+     - 142
+     - 142
+   * - array (128 codes)
+     - ss_cold
+     - 124
+     - 347
+   * - flow (its own report)
+     - slow and fast in one run
+     - 135
+     - 135
+   * - unit
+     - ss_cold
+     - 59
+     - 261
+   * - jitter
+     - sf
+     - 16
+     - 70
+   * - stage, 20 samples
+     - tt (its only corner)
+     - 90
+     - 90
+   * - planted fault startup_cap_unit
+     - all five
+     - 728
+     - 728
+   * - planted fault cap_bit_order
+     - all five
+     - 354
+     - 354
+
+The trim bench holds 58 % of the CPU time, and its searches alone set the spec
+phase. Each costs 24 periods of five handoffs at about 460 time points a
+handoff. The integration settings that would cut those points either lose
+handoffs or save a quarter at most (failures 43), so the whole run stays over
+its 30-minute aim and over the 200 CPU minutes that a 2-core machine allows.
+``make trim`` was not run again. Its search at tt took 1,647 s of wall time in
+this run, so it stays over its 10-minute aim (31 minutes on commit 6054dca).
+

@@ -40,7 +40,8 @@ stage 4 starts charging, so one period is five stage times.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-24 on commit
-f4a1786; the passing run on d0d8c6a gave the same figures. signoff 1.6c stops its spec check at the drift row, which the
+f4a1786; the passing runs on d0d8c6a and b7a6d1f gave the same figures, and
+the one on b7a6d1f added the model's point at tc 15 and array_dnl. signoff 1.6c stops its spec check at the drift row, which the
 locked limits mark out of reach (signoff/pending, 'tool:' rows), so the rows
 after drift and the planted faults are judged from signoff's own values.csv
 and report.json by signoff/standin.py, which `make test` runs. The ring is
@@ -64,13 +65,14 @@ PASS is signed off.
 | startup_first_tick | at most 2 periods | 0.64 (ss_cold) to 1.27 (ff_hot) | extracted | startup bench |
 | jitter (estimate) | at most 500 ppm | 204 (fs) to 443 (ss_cold) ppm | extracted | jitter bench |
 | stage_mismatch | reported | sigma/mean 11.1 % over 20 samples, tt | extracted | stage bench |
-| model_agreement | at most 3 % | 0.66 (fs) to 1.57 % (ff_hot) | model against extracted | model bench |
+| model_agreement | at most 3 % | 0.66 (fs) to 1.57 % (ff_hot) over six points, tc 15 among them | model against extracted | model bench |
 | logic_bench | 0 failures | 0 (23 cases) | RTL on the model | logic bench |
 | logic_reset | 0 unknown outputs | 0 | RTL | logic bench |
 | logic_route | 0 violations | 0 | routed engine | flow bench |
 | logic_setup_slack | at least 0 ns | 79,998 ns (slow, 5 % derate) | routed engine | flow bench |
 | logic_hold_slack | at least 0 ns | 0.21 ns (fast, 5 % derate) | routed engine | flow bench |
 | trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.029 V/V | extracted | unit bench |
+| array_dnl (own row) | at most 1 LSB | 0.40 (ss_cold) to 0.76 LSB (ff_hot) | extracted | array bench |
 
 The ring is drawn by layout/ring.py (782 by 201 um, ring.area_um2 157,020
 in signoff/ring.toml, CI run on 305ac83), DRC and LVS clean. The model's
@@ -93,9 +95,10 @@ of SIGNOFF PASS is signed off.
 `make trim` prints the TC, range and frequency codes it chose, the engine's
 fail flag and the trimmed tick period; a `signoff sim` run at tt on
 2026-12-23 (commit 6054dca, beside a CI run) took 31 minutes, 28 of them the
-on-chip search. The whole clean-clone CI run on d0d8c6a, alone on 8 cores,
-passed in 57 minutes 30 seconds and 285 CPU minutes, against the aims of 30
-minutes and about 200 CPU minutes (doc/design_review.rst, section 8).
+on-chip search. The whole clean-clone CI run on b7a6d1f, alone on 8 cores,
+passed in 40 minutes 41 seconds and 270 CPU minutes, against the aims of 30
+minutes and about 200 CPU minutes. The trim bench's on-chip searches set
+both (doc/design_review.rst, section 8, and doc/failures.rst, 43).
 
 Outside CI:
 
