@@ -423,7 +423,8 @@ and output buffer on their schematics.
        build step, so every bench simulates the redrawn extraction. It moves
        the node capacitance of every code between 0 and 127, which the model
        takes as C0 + fc Cu. The project's row array_dnl (every code of the
-       array simulated) catches it, and it fails model_agreement as well.
+       array simulated) catches it. model_agreement caught it while that
+       was the fault's row.
      - CI run on b7a6d1f: array_dnl 125.9 LSB at every corner against the
        clean 0.40 to 0.76 LSB, in 354 CPU s over the five corners. Earlier,
        with model_agreement as its row, the CI run on f4a1786 gave 161 % at
