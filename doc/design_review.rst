@@ -908,6 +908,8 @@ phase. Each costs 24 periods of five handoffs at about 460 time points a
 handoff. The integration settings that would cut those points either lose
 handoffs or save a quarter at most (failures 43), so the whole run stays over
 its 30-minute aim and over the 200 CPU minutes that a 2-core machine allows.
-``make trim`` was not run again. Its search at tt took 1,647 s of wall time in
-this run, so it stays over its 10-minute aim (31 minutes on commit 6054dca).
+``make trim`` on commit b9419e1 (the code of b7a6d1f), alone on the machine,
+took 23 minutes 0 seconds and 28 CPU minutes, of which the search took
+1,204 s, against its 10-minute aim. It chose rng 2 and fc 72 with a period
+0.9061 % from 10 ms, as in CI.
 

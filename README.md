@@ -93,9 +93,8 @@ of SIGNOFF PASS is signed off.
     make test     # measurement tests, signoff run on both configurations, stand-in
 
 `make trim` prints the TC, range and frequency codes it chose, the engine's
-fail flag and the trimmed tick period; a `signoff sim` run at tt on
-2026-12-23 (commit 6054dca, beside a CI run) took 31 minutes, 28 of them the
-on-chip search. The whole clean-clone CI run on b7a6d1f, alone on 8 cores,
+fail flag and the trimmed tick period. Alone on the machine on 2026-12-24
+(commit b9419e1) it took 23 minutes, 20 of them the on-chip search. The whole clean-clone CI run on b7a6d1f, alone on 8 cores,
 passed in 40 minutes 41 seconds and 270 CPU minutes, against the aims of 30
 minutes and about 200 CPU minutes. The trim bench's on-chip searches set
 both (doc/design_review.rst, section 8, and doc/failures.rst, 43).
