@@ -7,13 +7,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import box  # noqa: E402
 import measure  # noqa: E402
 import ringnet  # noqa: E402
 import spicerun  # noqa: E402
+import trim  # noqa: E402
 
 CAP_FREQUENCY  = 10e3
 NODE_VOLTS     = 0.4
-BITS           = 7
+RANGE_CODE     = 3
 CODES          = range(measure.ARRAY_CODES)
 TOP_CODE       = measure.ARRAY_CODES - 1
 
@@ -23,14 +25,13 @@ TOP_CODE       = measure.ARRAY_CODES - 1
 
 
 def deck(header, netlist, vdd):
-    """Stage 0 charging at range 3 and tc 0, the other stages held, fc on its own sources."""
+    """Stage 0 charging at range 3 and tc 0, the other stages held, codes on their ties."""
     node = ringnet.stage_net(netlist, "xring", "x")
+    pins = " ".join(trim.CODE_PINS)
     lines = ["array: charging-node capacitance at every fc code",
              f'.include "{header}"', f'.include "{netlist}"', "",
-             f"vdd  vdd  0 {vdd}"]
-    lines += [f"vfc{bit} fc{bit} 0 0" for bit in range(BITS)]
-    fcs = " ".join(f"fc{bit}" for bit in range(BITS))
-    lines += [f"xring vdd 0 vdd 0 0 0 0 trip0 trip1 trip2 trip3 trip4 0 0 0 0 vdd vdd 0 {fcs} ring"]
+             f"vdd  vdd  0 {vdd}", box.code_sources().rstrip("\n"),
+             f"xring vdd 0 vdd 0 0 0 0 trip0 trip1 trip2 trip3 trip4 {pins} ring"]
     lines += [f"cload{stage} trip{stage} 0 5f" for stage in range(ringnet.STAGES)]
 
     # The node is held at 0.4 V in the charging state, where the charging
@@ -39,7 +40,7 @@ def deck(header, netlist, vdd):
 
     # one AC point a code
     for code in CODES:
-        lines += [f"alter vfc{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
+        lines += box.set_codes({"tc": 0, "rng": RANGE_CODE, "fc": code}, vdd)
         lines += [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
                   f"let admittance_{code} = imag(-i(vnode))",
                   f"print admittance_{code}"]

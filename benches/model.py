@@ -55,8 +55,9 @@ SECOND_STEP    = 40
 # TC code.
 CHECKS         = ((27, 1.8, 0), (0, 1.8, 0), (70, 1.8, 0), (27, 1.71, 1), (27, 1.89, 1), (27, 1.8, 2))
 
-# The transient stage runs 1.5 to 3 times the leakage integral to the DC
-# trip point, so its bound and step are sized from three times that integral.
+# The transient stage runs 1.2 to 10.5 times the leakage integral to the
+# onset over the corners (fs at 0 C the longest), so its step is sized from
+# three times that integral and its bound is ten times that.
 REST_GUESS     = 3.0
 
 # Each ring run is bounded at 10 model periods, so a gross miss still ends

@@ -152,5 +152,8 @@ def test_deck_steps_through_every_code(tmp_path):
     assert sum(line == "ac lin 1 10000 10000" for line in lines) == 128
     assert [line for line in lines if line.startswith("print ")] == [f"print admittance_{code}" for code in range(128)]
     at_code_5 = lines.index("let admittance_5 = imag(-i(vnode))")
-    levels = lines[at_code_5 - 8:at_code_5 - 1]
-    assert levels == [f"alter vfc{bit} dc={1.71 if bit in (0, 2) else 0}" for bit in range(7)]
+    levels = lines[at_code_5 - 15:at_code_5 - 1]
+    assert levels == ([f"alter vtie_tc{bit} dc = 0" for bit in range(4)]
+                      + [f"alter vtie_rng{bit} dc = {1.71 if bit in (0, 1) else 0}" for bit in range(3)]
+                      + [f"alter vtie_fc{bit} dc = {1.71 if bit in (0, 2) else 0}" for bit in range(7)])
+    assert "rtie_fc6 fc6 fc6_src 10k" in "\n".join(lines)
