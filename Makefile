@@ -10,7 +10,7 @@ export FLOW_HOME
 CONFIG  := signoff/timer.toml
 comma   := ,
 
-.PHONY: all check-tools layout trim production-trim plots test measure-tests signoff unit unit-corners jitter crossings logic flow model-params allan clean
+.PHONY: all check-tools layout trim production-trim plots test measure-tests signoff release unit unit-corners jitter crossings logic flow model-params allan clean
 
 all: test
 
@@ -131,12 +131,17 @@ allan: check-tools
 measure-tests: check-tools
 	$(PYTHON) -m pytest -q tests
 
-# signoff 1.6c stops its spec check at the drift row (signoff/pending), so
-# the stand-in judges the rows and the fault that it leaves unjudged.
 signoff: check-tools layout
 	$(SIGNOFF) run $(CONFIG)
-	$(PYTHON) signoff/standin.py $(CONFIG) build/signoff/timer signoff/pending
 	$(SIGNOFF) run signoff/ring.toml
+
+# The release bars on each configuration. The timer ends OPEN while drift
+# stands out of reach, so the ring's verdict is still taken after it.
+release: check-tools layout
+	status=0; \
+	$(SIGNOFF) run --release $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run --release signoff/ring.toml || status=$$?; \
+	exit $$status
 
 test: measure-tests signoff
 
