@@ -12,36 +12,57 @@ module logic_tb;
 
     localparam time    HALF_PERIOD  = 50_000;
     localparam time    EDGE         = 10;
-    localparam integer RUN_CYCLES   = 26 * 256;
+    localparam integer RUN_CYCLES   = 3 * 65_536;
     localparam integer HOLD_CYCLES  = 100;
     localparam integer SWEEP_CYCLES = 40 * 256;
+    localparam real    HIGH_SHARE   = 0.2;
 
     string  mode;
+    string  ring_kind;
     real    vdd;
     real    temp_c;
     integer tc_code;
     integer runs;
-    integer stall_probe;
+    integer stall_tick;
     integer stall_ticks;
     real    tick_width_us;
     integer restart_probe;
     integer sweep_from;
     integer sweep_to;
+    real    ring_period_us;
+    integer ring_range;
+    real    ring_step;
+    real    ring_offset;
+    real    ring_start_us;
+    integer cross_code;
+    real    cross_ns;
     logic   sweeping = 1'b0;
+    logic   ideal    = 1'b0;
 
     initial begin
-        if (!$value$plusargs("mode=%s", mode))                    mode          = "search";
-        if (!$value$plusargs("vdd=%f", vdd))                      vdd           = 1.8;
-        if (!$value$plusargs("temp_c=%f", temp_c))                temp_c        = 27.0;
-        if (!$value$plusargs("tc=%d", tc_code))                   tc_code       = 0;
-        if (!$value$plusargs("runs=%d", runs))                    runs          = 1;
-        if (!$value$plusargs("stall_probe=%h", stall_probe))      stall_probe   = 0;
-        if (!$value$plusargs("stall_ticks=%d", stall_ticks))      stall_ticks   = 0;
-        if (!$value$plusargs("tick_width_us=%f", tick_width_us))  tick_width_us = 0.0;
-        if (!$value$plusargs("restart_probe=%h", restart_probe))  restart_probe = 0;
-        if (!$value$plusargs("sweep_from=%d", sweep_from))        sweep_from    = 0;
-        if (!$value$plusargs("sweep_to=%d", sweep_to))            sweep_to      = 7;
+        if (!$value$plusargs("mode=%s", mode))                    mode           = "search";
+        if (!$value$plusargs("ring=%s", ring_kind))               ring_kind      = "model";
+        if (!$value$plusargs("vdd=%f", vdd))                      vdd            = 1.8;
+        if (!$value$plusargs("temp_c=%f", temp_c))                temp_c         = 27.0;
+        if (!$value$plusargs("tc=%d", tc_code))                   tc_code        = 0;
+        if (!$value$plusargs("runs=%d", runs))                    runs           = 1;
+        if (!$value$plusargs("stall_tick=%d", stall_tick))        stall_tick     = 0;
+        if (!$value$plusargs("stall_ticks=%d", stall_ticks))      stall_ticks    = 0;
+        if (!$value$plusargs("tick_width_us=%f", tick_width_us))  tick_width_us  = 0.0;
+        if (!$value$plusargs("restart_probe=%h", restart_probe))  restart_probe  = 0;
+        if (!$value$plusargs("sweep_from=%d", sweep_from))        sweep_from     = 0;
+        if (!$value$plusargs("sweep_to=%d", sweep_to))            sweep_to       = 7;
+        if (!$value$plusargs("ring_period_us=%f", ring_period_us)) ring_period_us = 10_000.0;
+        if (!$value$plusargs("ring_range=%d", ring_range))        ring_range     = 0;
+        if (!$value$plusargs("ring_step=%f", ring_step))          ring_step      = 2.0;
+        if (!$value$plusargs("ring_offset=%f", ring_offset))      ring_offset    = 11.3;
+        if (!$value$plusargs("ring_start_us=%f", ring_start_us))  ring_start_us  = 1_000.0;
+        if (!$value$plusargs("cross_code=%h", cross_code))        cross_code     = -1;
+        if (!$value$plusargs("cross_ns=%f", cross_ns))            cross_ns       = 0.0;
         sweeping = (mode == "sweep");
+        ideal    = (ring_kind == "ideal");
+        if (!ideal && ring_kind != "model")
+            $fatal(1, "logic_tb: unknown ring %s", ring_kind);
     end
 
     // -------------------------------------------------------------------------
@@ -73,12 +94,15 @@ module logic_tb;
     logic [6:0] fc;
     logic [2:0] sweep_rng;
     logic [6:0] sweep_fc;
+    logic       model_tick;
+    logic       ideal_tick = 1'b0;
     logic       ring_tick;
     logic       tick;
     logic       done;
     logic       fail;
 
-    assign tc = tc_code[3:0];
+    assign tc        = tc_code[3:0];
+    assign ring_tick = ideal ? ideal_tick : model_tick;
 
     timer_model ring (
         .vdd    (vdd),
@@ -86,7 +110,7 @@ module logic_tb;
         .tc     (tc),
         .rng    (sweeping ? sweep_rng : rng),
         .fc     (sweeping ? sweep_fc  : fc),
-        .tick   (ring_tick)
+        .tick   (model_tick)
     );
 
     trim_engine dut (
@@ -101,25 +125,96 @@ module logic_tb;
     );
 
     // -------------------------------------------------------------------------
+    // Ideal ring
+    // -------------------------------------------------------------------------
+    // The period is ring_period_us at rng ring_range and fc 127, scales with
+    // ring_offset + fc and falls by ring_step for each range up. The phase
+    // advances at the rate of the present codes, so a code that changes part
+    // way through a period changes the rest of it, as in the ring. The tick
+    // is high for the first fifth of the phase. A forced tick rises at once.
+
+    real    phase;
+    real    target;
+    real    rate;
+    real    begun;
+    logic   reached;
+    logic   forced = 1'b0;
+    event   force_tick;
+
+    function automatic real ideal_period_ns(input logic [2:0] range_code, input logic [6:0] frequency_code);
+        real steps;
+        steps = ring_range - int'(range_code);
+        return ring_period_us * 1000.0 * (ring_step ** steps)
+             * ((ring_offset + frequency_code) / (ring_offset + 127.0));
+    endfunction
+
+    initial begin
+        #1;
+        if (ideal) begin
+            #(ring_start_us * 1000.0);
+            phase      = 0.0;
+            ideal_tick = 1'b1;
+            forever begin
+                target  = ideal_tick ? HIGH_SHARE : 1.0;
+                rate    = 1.0 / ideal_period_ns(rng, fc);
+                begun   = $realtime;
+                reached = 1'b0;
+                fork : advance
+                    begin
+                        #((target - phase) / rate);
+                        reached = 1'b1;
+                        disable advance;
+                    end
+                    begin
+                        @(rng or fc);
+                        disable advance;
+                    end
+                    begin
+                        @(force_tick);
+                        forced = 1'b1;
+                        disable advance;
+                    end
+                join
+                if (forced) begin
+                    forced     = 1'b0;
+                    phase      = 0.0;
+                    ideal_tick = 1'b0;
+                    #0 ideal_tick = 1'b1;
+                end else if (reached) begin
+                    phase = target;
+                    if (ideal_tick)
+                        ideal_tick = 1'b0;
+                    else begin
+                        phase      = 0.0;
+                        ideal_tick = 1'b1;
+                    end
+                end else begin
+                    phase = phase + ($realtime - begun) * rate;
+                    if (phase > target)
+                        phase = target;
+                end
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Tick path
     // -------------------------------------------------------------------------
-    // A stall starts at the second tick seen with the engine's probe on
-    // stall_probe, which is the tick that would end that trial's count.
-    // stall_ticks of 0 holds the tick low for good. A set tick_width_us
-    // cuts every tick to that width, as a tester's one-shot would.
+    // Ticks are numbered from 1 after each start. stall_tick holds the tick
+    // low from that tick on, for stall_ticks ticks or, at 0, for good. A set
+    // tick_width_us cuts every tick to that width, as a tester's one-shot
+    // would.
 
     logic   stall_armed = 1'b1;
     logic   stalled     = 1'b0;
     logic   pulse       = 1'b0;
-    integer seen        = 0;
+    integer numbered    = 0;
     integer masked      = 0;
 
     always @(posedge ring_tick) begin
-        if (stall_armed && stall_probe != 0 && dut.probe == stall_probe[9:0]) begin
-            seen = seen + 1;
-            if (seen == 2)
-                stalled = 1'b1;
-        end
+        numbered = numbered + 1;
+        if (stall_armed && stall_tick != 0 && numbered == stall_tick)
+            stalled = 1'b1;
         if (stalled) begin
             masked = masked + 1;
             if (stall_ticks != 0 && masked > stall_ticks) begin
@@ -136,10 +231,51 @@ module logic_tb;
     assign tick = stalled ? 1'b0 : (tick_width_us > 0.0 ? pulse : ring_tick);
 
     // -------------------------------------------------------------------------
+    // Threshold crossing
+    // -------------------------------------------------------------------------
+    // The tick that ends the trial on cross_code is forced cross_ns from the
+    // reference edge at which the engine's decision flag changes. flag_next
+    // shows that change one edge ahead, so the tick can also come before it.
+
+    realtime flag_moved = 0.0;
+    realtime forced_at  = 0.0;
+    logic    crossed    = 1'b0;
+
+    always @(dut.flag) flag_moved = $realtime;
+
+    initial begin
+        #1;
+        if (ideal && cross_code >= 0) begin
+            forever begin
+                @(posedge clk_ref);
+                #1;
+                if (!crossed && dut.code == cross_code[9:0] && {rng, fc} == cross_code[9:0]
+                        && dut.probe != 0 && dut.flag_next != dut.flag) begin
+                    crossed = 1'b1;
+                    #(2 * HALF_PERIOD - 1 + cross_ns);
+                    forced_at = $realtime;
+                    -> force_tick;
+                    #1;
+                    $display("cross kept = %b", |({rng, fc} & dut.probe));
+                    #(2 * HALF_PERIOD);
+                    $display("cross offset_ns = %0.1f", forced_at - flag_moved);
+                end
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Measurement helpers
     // -------------------------------------------------------------------------
 
-    real period_us;
+    real     period_us;
+    integer  periods    = 0;
+    realtime last_event = 0.0;
+
+    always @(posedge tick) begin
+        periods    = periods + 1;
+        last_event = $realtime;
+    end
 
     task automatic measure_period();
         realtime first;
@@ -150,7 +286,15 @@ module logic_tb;
     endtask
 
     task automatic show_outputs(input string where);
-        $display("reset at = %s rng = %b fc = %b done = %b fail = %b", where, rng, fc, done, fail);
+        $display("reset at = %s rng = %b fc = %b loaded = %b done = %b fail = %b",
+                 where, rng, fc, dut.loaded, done, fail);
+    endtask
+
+    task automatic raise_start();
+        start_source = 1'b1;
+        periods      = 0;
+        numbered     = 0;
+        last_event   = $realtime;
     endtask
 
     task automatic pulse_reset(input string where);
@@ -163,21 +307,28 @@ module logic_tb;
         @(posedge clk_ref);
         #1;
         show_outputs({where, " released"});
+        @(posedge tick);
+        #1;
+        show_outputs({where, " ticked"});
     endtask
 
     task automatic search(input integer number);
-        start_source = 1'b1;
+        realtime quiet;
+        integer  counted;
+        raise_start();
         wait (done !== 1'b1);
         if (restart_probe != 0) begin
             wait (dut.probe == restart_probe[9:0]);
             start_source = 1'b0;
             repeat (4) @(posedge clk_ref);
-            start_source = 1'b1;
+            raise_start();
         end
         wait (done === 1'b1);
+        quiet   = $realtime - last_event;
+        counted = periods;
         measure_period();
-        $display("run = %0d done = %b fail = %b rng = %b fc = %b closing = %0d period_us = %0.1f",
-                 number, done, fail, rng, fc, dut.count, period_us);
+        $display("run = %0d done = %b fail = %b rng = %b fc = %b closing = %0d period_us = %0.1f periods = %0d quiet_us = %0.1f",
+                 number, done, fail, rng, fc, dut.count, period_us, counted, quiet / 1000.0);
     endtask
 
     task automatic restart();
@@ -214,11 +365,11 @@ module logic_tb;
             #1;
             show_outputs("start released");
 
-            start_source = 1'b1;
+            raise_start();
             wait (dut.probe == 10'b01_0000_0000);
             pulse_reset("range");
 
-            start_source = 1'b1;
+            raise_start();
             wait (dut.probe == 10'b00_0010_0000);
             pulse_reset("fine");
 

@@ -24,6 +24,7 @@ module timer_model (
     localparam int POLES  = 8;      // flicker poles, one a decade from 10 uHz
     localparam real LN10  = 2.302585092994046;
     localparam real PI    = 3.141592653589793;
+    localparam real SAMPLE_NS = 1.0;  // code sample after each stage start
 
     // reference point of every fit
     real temp_ref;                  // C
@@ -339,9 +340,15 @@ module timer_model (
         while ((^{tc, rng, fc} === 1'bx) || !(vdd > 0.0)) #1;
 
         // Codes and conditions are sampled at each stage start, and the
-        // nominal stage time is kept until one of them changes.
+        // nominal stage time is kept until one of them changes. The sample
+        // is taken 1 ns into the stage, so a code that a register loads at
+        // this tick's rise applies to the stage that the tick starts, as it
+        // does in the ring. The stage time itself is unchanged.
         stage = 0;
         forever begin
+            tick = (stage == STAGES - 1);
+            #(SAMPLE_NS);
+
             if ((^{tc, rng, fc} === 1'bx)) $fatal(1, "timer_model: a code pin is unknown at %t", $realtime);
             code = {tc, rng, fc};
             if (code != last_code || vdd != last_vdd || temp_c != last_temp) begin
@@ -354,9 +361,8 @@ module timer_model (
                 last_temp = temp_c;
             end
 
-            tick = (stage == STAGES - 1);
-            if (noisy) #(1.0e9 * seconds * (1.0 + white_sigma * gaussian() + flicker_step()));
-            else       #(1.0e9 * seconds);
+            if (noisy) #(1.0e9 * seconds * (1.0 + white_sigma * gaussian() + flicker_step()) - SAMPLE_NS);
+            else       #(1.0e9 * seconds - SAMPLE_NS);
             stage = (stage + 1) % STAGES;
         end
     end

@@ -50,6 +50,26 @@ def test_worst_slack_in_both_orders(first, second):
     assert flow.worst([second, first]) == min(first, second, key=lambda item: item[1])
 
 
+CROSSING = """
+Startpoint: state[1]$_DFF_PN0_
+            (rising edge-triggered flip-flop clocked by clk_ref)
+Endpoint: loaded[8]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by tick)
+Path Group: tick
+Path Type: max
+Corner: slow
+
+                         20.00   20.00   max_delay
+-----------------------------------------------------------------------------
+                                 17.13   slack (MET)
+"""
+
+
+def test_crossing_path_under_max_delay_is_read():
+    marker = "                                812.40   slack (MET)\n"
+    text = FINISH.replace(marker, marker + CROSSING, 1)
+    assert flow.worst(flow.path_slacks(text)["max"]) == ("slow", 17.13)
+
+
 def test_violated_slack_is_negative():
     text = FINISH.replace("0.21   slack (MET)", "-0.08   slack (VIOLATED)")
     assert flow.worst(flow.path_slacks(text)["min"]) == ("fast", -0.08)

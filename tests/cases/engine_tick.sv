@@ -12,7 +12,9 @@ module engine_tick;
     // PERIOD_US is the fixed period, or with FOLLOW_CODES the period at rng 0
     // and fc 127. The first tick at 60 us keeps a fixed ring's ticks off the
     // reference edges. Ticks are numbered from 1, held ones included, and
-    // STOP_TICK up to RESUME_TICK are held; 0 leaves either end open.
+    // STOP_TICK up to RESUME_TICK are held; 0 leaves either end open. After
+    // tick RESTART_TICK of the first run start is lowered and raised again,
+    // and after tick RESET_TICK reset is pulsed between two ticks.
 
     parameter real    PERIOD_US     = 400.0;
     parameter real    HIGH_FRACTION = 0.2;
@@ -22,8 +24,10 @@ module engine_tick;
     parameter integer STOP_TICK     = 0;
     parameter integer RESUME_TICK   = 0;
     parameter integer RUNS          = 1;
+    parameter integer RESTART_TICK  = 0;
+    parameter integer RESET_TICK    = 0;
 
-    localparam integer RUN_CYCLES   = 24 * 256;
+    localparam integer RUN_CYCLES   = 3 * 65_536;
     localparam integer HOLD_CYCLES  = 100;
 
     logic       clk_ref = 1'b0;
@@ -61,6 +65,7 @@ module engine_tick;
     integer tick_number = 0;
     integer ticks_out   = 0;
     real    last_tick   = 0.0;
+    real    last_event  = 0.0;
     real    last_width  = 0.0;
     real    phase;
     real    target;
@@ -74,6 +79,7 @@ module engine_tick;
             ticks_out  = ticks_out + 1;
             last_width = $realtime - last_tick;
             last_tick  = $realtime;
+            last_event = $realtime;
             tick       = 1'b1;
         end
     endtask
@@ -118,7 +124,13 @@ module engine_tick;
     // Runs
     // -------------------------------------------------------------------------
 
-    integer ticks_at_start;
+    integer ticks_at_start = 0;
+
+    task automatic raise_start();
+        ticks_at_start = ticks_out;
+        last_event     = $realtime;
+        start          = 1'b1;
+    endtask
 
     initial begin
         #1_000 rst_n = 1'b0;
@@ -132,14 +144,42 @@ module engine_tick;
                 start = 1'b0;
                 repeat (4) @(posedge clk_ref);
             end
-            ticks_at_start = ticks_out;
-            start = 1'b1;
+            raise_start();
             wait (!done);
             wait (done);
-            $display("run = %0d done = %0d rng = %0d fc = %0d fail = %0d closing = %0d period_us = %0.1f ticks = %0d",
-                     run, done, rng, fc, fail, dut.count, last_width / 1000.0, ticks_out - ticks_at_start);
+            $display("run = %0d done = %0d rng = %0d fc = %0d fail = %0d closing = %0d period_us = %0.1f ticks = %0d quiet_us = %0.1f",
+                     run, done, rng, fc, fail, dut.count, last_width / 1000.0, ticks_out - ticks_at_start,
+                     ($realtime - last_event) / 1000.0);
         end
         $finish;
+    end
+
+    // -------------------------------------------------------------------------
+    // Restart and reset in the first run
+    // -------------------------------------------------------------------------
+
+    initial begin
+        if (RESTART_TICK > 0) begin
+            wait (ticks_out - ticks_at_start >= RESTART_TICK && start);
+            repeat (5) @(posedge clk_ref);
+            start = 1'b0;
+            repeat (4) @(posedge clk_ref);
+            raise_start();
+        end
+    end
+
+    initial begin
+        if (RESET_TICK > 0) begin
+            wait (ticks_out - ticks_at_start >= RESET_TICK && start);
+            repeat (5) @(posedge clk_ref);
+            rst_n = 1'b0;
+            start = 1'b0;
+            repeat (2) @(posedge clk_ref);
+            $display("between done = %b fail = %b rng = %b fc = %b", done, fail, rng, fc);
+            rst_n = 1'b1;
+            repeat (4) @(posedge clk_ref);
+            raise_start();
+        end
     end
 
     initial begin
