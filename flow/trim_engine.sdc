@@ -37,8 +37,8 @@ set_false_path -from [get_clocks tick] -to [get_clocks clk_ref]
 # can load a mix of the old and the first code for one period, which the
 # reference domain reads back and does not count. These paths are therefore
 # not timed against the tick's edges but bounded in delay, which keeps the
-# window around a reference edge in which the next code moves to a few
-# nanoseconds. The same bound covers the clear of the capture flop.
+# window after a reference edge in which the next code can move within 20 ns.
+# The same bound covers the clear of the capture flop.
 set crossing_delay 20.0
 
 set_max_delay $crossing_delay -from [get_clocks clk_ref] -to [get_clocks tick]
