@@ -52,8 +52,9 @@ SECOND_STEP    = 40
 
 # Check points: (temperature, supply, which code). The codes are the fitted
 # point at tc 0, the second frequency code, and the fitted point at the top
-# TC code.
-CHECKS         = ((27, 1.8, 0), (0, 1.8, 0), (70, 1.8, 0), (27, 1.71, 1), (27, 1.89, 1), (27, 1.8, 2))
+# TC code. Each point moves one condition off the fitted point, except that
+# the second frequency code rides on the low supply end.
+CHECKS         = ((27, 1.8, 0), (0, 1.8, 0), (70, 1.8, 0), (27, 1.71, 1), (27, 1.89, 0), (27, 1.8, 2))
 
 # The transient stage runs 1.2 to 10.5 times the leakage integral to the
 # onset over the corners (fs at 0 C the longest), so its step is sized from
@@ -65,8 +66,12 @@ REST_GUESS     = 3.0
 RING_MARGIN    = 2.5
 
 # The fits read each sweep only up to the boost onset, 0.25 to 0.43 V over
-# the corners.
+# the corners. Each sweep is coarse up to DC_TOP and is repeated at
+# ONSET_STEP across the coarse step that holds the onset, so the onset is
+# placed as finely as by a whole sweep at ONSET_STEP.
 DC_TOP         = 0.7
+DC_STEP        = 25e-3
+ONSET_STEP     = 5e-3
 
 # Runs go in parallel, each ngspice on one thread. A whole-ring run holds
 # about 0.6 GB, so three a corner keep five corners within the machine's
@@ -347,12 +352,39 @@ def write_params(path, params, heading):
 # Simulations
 # ------------------------------------------------------------------------------
 
+def onset_file(file):
+    return file.replace(".txt", "_onset.txt")
+
+
+def bracket_onset(coarse, fine, level):
+    """Node voltage where the inverter falls through level, from the fine sweep.
+
+    coarse and fine are (volts, inverter) of one node's two sweeps. The fine
+    sweep must span exactly the coarse step that holds the crossing, which
+    checks the bracket that ngspice worked out.
+    """
+    volts, inverter = coarse
+    if len(volts) != len(inverter):
+        raise ModelError(f"{len(volts)} node voltages against {len(inverter)} inverter values")
+    steps = [index for index in range(1, len(volts)) if inverter[index - 1] >= level > inverter[index]]
+    if not steps:
+        raise ModelError(f"the inverter never falls through {level:.3g} V up to {volts[-1]:.3g} V")
+    low, high = volts[steps[0] - 1], volts[steps[0]]
+    fine_volts, fine_inverter = fine
+    step = (fine_volts[-1] - fine_volts[0]) / max(len(fine_volts) - 1, 1)
+    if abs(fine_volts[0] - low) > step / 2 or abs(fine_volts[-1] - high) > step / 2:
+        raise ModelError(f"the onset sweep runs from {fine_volts[0]:.4g} to {fine_volts[-1]:.4g} V, "
+                         f"not across the coarse step from {low:.4g} to {high:.4g} V")
+    onset_at = box.dc_trip(fine_volts, fine_inverter, level)
+    if onset_at is None:
+        raise ModelError(f"the onset sweep from {low:.4g} to {high:.4g} V does not cross {level:.3g} V")
+    return onset_at
+
+
 class Bench:
     def __init__(self):
         self.folder, self.header, self.netlist, self.vdd = spicerun.environment()
-        self.stages = {vdd: box.Stage(self.folder / f"stage_{vdd:.2f}".replace(".", "v"), self.header, self.netlist,
-                                      vdd, top=DC_TOP)
-                       for vdd in (VDD_REF,) + FIT_SUPPLIES}
+        self.folders = {vdd: self.folder / f"stage_{vdd:.2f}".replace(".", "v") for vdd in (VDD_REF,) + FIT_SUPPLIES}
         self.pool = ThreadPoolExecutor(WORKERS)
         self.walls = {}
 
@@ -375,56 +407,108 @@ class Bench:
         self.walls[name] = self.walls.get(name, 0.0) + time.monotonic() - started
         return results
 
+    # --------------------------------------------------------------------------
+    # Node sweeps
+    # --------------------------------------------------------------------------
+
+    def sweep_deck(self, vdd, name, title, runs, caps=()):
+        """Node sweeps (file, temp, codes) in one ngspice run, and the node's C at caps.
+
+        Each coarse sweep is followed by a fine one across the coarse step
+        where the inverter falls through BOOST_ONSET vdd. The capacitances
+        are read by AC at half the first sweep's onset, at its range and
+        temperature, one for each frequency code in caps.
+        """
+        node, inverter = trim.stage_nodes(self.netlist)
+        level = box.BOOST_ONSET * vdd
+        text = box.head(title, self.header, self.netlist, vdd)
+        text += f"ren vdd en {box.SOURCE_OHMS}\nvnode {node} 0 dc 0 ac 1\n"
+        control = ["set num_threads=1", f"save i(vnode) v({inverter})"]
+        for index, (file, temp, codes) in enumerate(runs):
+            control += [f"option temp={temp}"] + box.set_codes(codes, vdd)
+            control += [f"dc vnode 0 {DC_TOP} {DC_STEP}",
+                        f"wrdata {file} i(vnode) v({inverter})",
+                        f"meas dc coarse_{index} when v({inverter})={level} fall=1",
+                        f"let from_{index} = floor(coarse_{index} / {DC_STEP}) * {DC_STEP}",
+                        f"let to_{index} = from_{index} + {DC_STEP}",
+                        f'set onset_from = "$&from_{index}"',
+                        f'set onset_to = "$&to_{index}"',
+                        f"dc vnode $onset_from $onset_to {ONSET_STEP}",
+                        f"wrdata {onset_file(file)} i(vnode) v({inverter})"]
+            if caps and index == 0:
+                control += [f"meas dc onset_at when v({inverter})={level} fall=1",
+                            "let node_at = onset_at / 2",
+                            "alter vnode dc = $&node_at"]
+                for fc in caps:
+                    control += box.set_codes(dict(codes, fc=fc), vdd)
+                    control += [f"ac lin 1 {box.CAP_FREQUENCY:g} {box.CAP_FREQUENCY:g}",
+                                f"let admittance_{fc} = imag(-i(vnode))",
+                                f'echo "admittance_{fc} = $&admittance_{fc}"']
+        lines = text.split("\n") + [".control"] + control + [".endc", ".end"]
+        return spicerun.simulate(lines, self.folders[vdd] / f"{name}.sp")
+
     def sweep(self, vdd, file):
-        volts, currents, trip = self.stages[vdd].sweep(file)
-        if trip is None:
-            raise ModelError(f"the inverter never leaves its rail in {file} at {vdd} V")
-        return volts, currents, trip
-
-    def capacitance(self, fc, rng):
-        stage = self.stages[VDD_REF]
-        log = stage.dc_deck(f"dc_cap_fc{fc}", f"Node capacitance at fc {fc}",
-                            [(f"cap_fc{fc}.txt", TEMP_REF, {"tc": 0, "rng": rng, "fc": fc})], cap_temp=TEMP_REF)
-        return measure.capacitance(box.CAP_FREQUENCY, spicerun.printed(log, "admittance"))
-
-    def range_sweeps(self, codes):
-        runs = [(f"range_{rng}.txt", TEMP_REF, {"tc": 0, "rng": rng, "fc": DC_CODE}) for rng in codes]
-        self.stages[VDD_REF].dc_deck(f"dc_ranges_{codes[0]}_{codes[-1]}", "Node sweeps of ranges "
-                                     f"{codes[0]} to {codes[-1]}", runs)
+        """Coarse volts and currents of one sweep, and its onset from the fine sweep."""
+        folder = self.folders[vdd]
+        volts, (currents, inverter) = measure.read_columns(folder / file, 2)
+        fine_volts, (_, fine_inverter) = measure.read_columns(folder / onset_file(file), 2)
+        try:
+            onset_at = bracket_onset((volts, inverter), (fine_volts, fine_inverter), box.BOOST_ONSET * vdd)
+        except ModelError as error:
+            raise ModelError(f"{folder / file}: {error}") from None
+        return volts, currents, onset_at
 
     def caps_and_ranges(self, cap_codes):
-        """Node capacitance at each code, and the leakage integral of every range at 27 C."""
+        """Node capacitance at each code, and the leakage integral of every range at 27 C.
+
+        The capacitances come from the range 0 sweep's deck, since the array
+        switches leave the DC onset alone.
+        """
         halves = (RANGES[:len(RANGES) // 2], RANGES[len(RANGES) // 2:])
-        results = self.parallel("dc", [(self.capacitance, fc, 0) for fc in cap_codes]
-                                + [(self.range_sweeps, codes) for codes in halves])
+        calls = []
+        for codes in halves:
+            runs = [(f"range_{rng}.txt", TEMP_REF, {"tc": 0, "rng": rng, "fc": DC_CODE}) for rng in codes]
+            calls.append((self.sweep_deck, VDD_REF, f"dc_ranges_{codes[0]}_{codes[-1]}",
+                          f"Node sweeps of ranges {codes[0]} to {codes[-1]}", runs,
+                          cap_codes if codes[0] == 0 else ()))
+        log = self.parallel("dc", calls)[0]
+        caps = {fc: measure.capacitance(box.CAP_FREQUENCY, spicerun.printed(log, f"admittance_{fc}"))
+                for fc in cap_codes}
         integrals = {}
         for rng in RANGES:
-            volts, currents, trip = self.sweep(VDD_REF, f"range_{rng}.txt")
-            integrals[rng] = leak_integral(volts, currents, trip)
+            volts, currents, onset_at = self.sweep(VDD_REF, f"range_{rng}.txt")
+            integrals[rng] = leak_integral(volts, currents, onset_at)
             if integrals[rng] is None:
                 raise ModelError(f"range {rng} stops charging below its onset")
-        return dict(zip(cap_codes, results)), integrals
+        return caps, integrals
 
     def branches(self, rng):
         """Native and PMOS fits at every fit temperature and supply."""
-        calls = [(self.stages[VDD_REF].dc_deck, f"dc_t{temp}_rng{rng}", f"Node sweeps at {temp} C, range {rng}",
-                  [(f"t{temp}_tc{tc}.txt", temp, {"tc": tc, "rng": rng, "fc": DC_CODE}) for tc in (0, TC_SWEEP)])
-                 for temp in FIT_TEMPS]
-        calls += [(self.stages[vdd].dc_deck, f"dc_supply_rng{rng}", f"Node sweeps at {vdd} V, range {rng}",
-                   [(f"s_tc{tc}.txt", TEMP_REF, {"tc": tc, "rng": rng, "fc": DC_CODE}) for tc in (0, TC_SWEEP)])
-                  for vdd in FIT_SUPPLIES]
+        calls = []
+        for temps in (FIT_TEMPS[:3], FIT_TEMPS[3:]):
+            runs = [(f"t{temp}_tc{tc}.txt", temp, {"tc": tc, "rng": rng, "fc": DC_CODE})
+                    for temp in temps for tc in (0, TC_SWEEP)]
+            calls.append((self.sweep_deck, VDD_REF, f"dc_t{temps[0]}_{temps[-1]}_rng{rng}",
+                          f"Node sweeps at {temps[0]} to {temps[-1]} C, range {rng}", runs))
+        for vdd in FIT_SUPPLIES:
+            runs = [(f"s_tc{tc}.txt", TEMP_REF, {"tc": tc, "rng": rng, "fc": DC_CODE}) for tc in (0, TC_SWEEP)]
+            calls.append((self.sweep_deck, vdd, f"dc_supply_rng{rng}", f"Node sweeps at {vdd} V, range {rng}", runs))
         self.parallel("dc", calls)
 
         fits = {}
         for key, vdd, temp, prefix in ([(("t", temp), VDD_REF, temp, f"t{temp}") for temp in FIT_TEMPS]
                                        + [(("s", vdd), vdd, TEMP_REF, "s") for vdd in FIT_SUPPLIES]):
-            volts, base, trip = self.sweep(vdd, f"{prefix}_tc0.txt")
+            volts, base, onset_at = self.sweep(vdd, f"{prefix}_tc0.txt")
             _, total, _ = self.sweep(vdd, f"{prefix}_tc{TC_SWEEP}.txt")
-            fits[key] = {"onset": trip,
-                         "native": branch_fit(volts, base, trip),
-                         "pmos": branch_fit(volts, difference(total, base, TC_SWEEP), trip),
-                         "integral": leak_integral(volts, base, trip)}
+            fits[key] = {"onset": onset_at,
+                         "native": branch_fit(volts, base, onset_at),
+                         "pmos": branch_fit(volts, difference(total, base, TC_SWEEP), onset_at),
+                         "integral": leak_integral(volts, base, onset_at)}
         return fits
+
+    # --------------------------------------------------------------------------
+    # Transients
+    # --------------------------------------------------------------------------
 
     def handoff_times(self, vdd, name, temp, code_list, expected):
         """Release-to-trip times of stage 0 in the whole ring, handed over from stage 4.
@@ -449,22 +533,17 @@ class Bench:
         log = spicerun.simulate(lines, folder / f"{name}.sp", benign=r"Eta0 = .* is negative", stops=True)
         return box.release_trip_times(log, len(code_list), half)
 
-    def transients(self, rng, params):
-        """Release-to-trip times at the rest fit's temperatures, codes and supplies."""
-        calls, keys = [], []
-        for vdd in (VDD_REF,) + FIT_SUPPLIES:
-            temps = REST_TEMPS if vdd == VDD_REF else (TEMP_REF,)
-            for temp in temps:
-                codes = [(0, fc) for fc in (REST_CODES if vdd == VDD_REF else REST_CODES[-1:])]
-                if vdd == VDD_REF and temp in TC_FIT_TEMPS:
-                    codes += [(TC_SWEEP, fc) for fc in (REST_CODES if temp == TEMP_REF else REST_CODES[-1:])]
-                sets = [{"tc": tc, "rng": rng, "fc": fc} for tc, fc in codes]
-                expected = [REST_GUESS * capacitance(params, fc) * leak_part(params, temp, vdd, tc, rng)
-                            for tc, fc in codes]
-                calls.append((self.handoff_times, vdd, f"tran_{temp}c_rng{rng}", temp, sets, expected))
-                keys.append((temp, vdd, codes))
+    def transients(self, rng, params, plan):
+        """Release-to-trip times {(temp, vdd, tc, fc): seconds} of the decks in plan."""
+        calls = []
+        for temp, vdd, codes in plan:
+            sets = [{"tc": tc, "rng": rng, "fc": fc} for tc, fc in codes]
+            expected = [REST_GUESS * capacitance(params, fc) * leak_part(params, temp, vdd, tc, rng)
+                        for tc, fc in codes]
+            tcs = "_".join(str(tc) for tc in sorted({tc for tc, _ in codes}))
+            calls.append((self.handoff_times, vdd, f"tran_{temp:g}c_tc{tcs}_rng{rng}", temp, sets, expected))
         times = {}
-        for (temp, vdd, codes), measured in zip(keys, self.parallel("transients", calls)):
+        for (temp, vdd, codes), measured in zip(plan, self.parallel("transients", calls)):
             for (tc, fc), seconds in zip(codes, measured):
                 if seconds is None:
                     raise ModelError(f"stage 0 did not trip within its bound at {temp} C, {vdd} V, tc {tc}, fc {fc}")
@@ -472,8 +551,27 @@ class Bench:
         return times
 
 
-def fit(bench, rng, integrals, caps):
-    """Every parameter but the noise, from the sweeps at range rng."""
+def transient_plan():
+    """(temperature, supply, [(tc, fc)]) of each transient deck.
+
+    The first deck holds the reference's two tc 0 codes alone, since the
+    range pick needs no other.
+    """
+    low, high = REST_CODES
+    plan = [(TEMP_REF, VDD_REF, [(0, low), (0, high)]),
+            (TEMP_REF, VDD_REF, [(TC_SWEEP, fc) for fc in REST_CODES])]
+    for temp in REST_TEMPS:
+        if temp != TEMP_REF:
+            codes = [(0, fc) for fc in REST_CODES]
+            if temp in TC_FIT_TEMPS:
+                codes.append((TC_SWEEP, high))
+            plan.append((temp, VDD_REF, codes))
+    plan += [(TEMP_REF, vdd, [(0, high)]) for vdd in FIT_SUPPLIES]
+    return plan
+
+
+def dc_fit(bench, rng, integrals, caps):
+    """Every parameter that the DC sweeps and AC give, at range rng."""
     fits = bench.branches(rng)
     params = {"temp_ref": TEMP_REF, "vdd_ref": VDD_REF, "c_zero": caps[0], "c_unit": (caps[127] - caps[0]) / 127}
 
@@ -501,10 +599,49 @@ def fit(bench, rng, integrals, caps):
     _, supply = polynomial([vdd - VDD_REF for vdd in supplies], supply_onsets, 1)
     params.update({"boost_onset": level, "boost_onset_temp": slope, "boost_onset_temp_2": curve,
                    "boost_onset_supply": supply})
+    return params
 
-    times = bench.transients(rng, params)
-    params.update(rest_fit(params, times, rng, caps))
-    return params, times
+
+def reference_fit(bench, rng, integrals, caps):
+    """DC fit and the reference's tc 0 transients at range rng, and the range they pick."""
+    params = dc_fit(bench, rng, integrals, caps)
+    times = bench.transients(rng, params, transient_plan()[:1])
+    return params, times, reference_pick(params, times, rng, caps)
+
+
+def reference_pace(params, rng, caps):
+    """C / I(onset) at the top rest code, 27 C and 1.8 V."""
+    return caps[REST_CODES[-1]] / node_current(params, onset(params, 0.0, 0.0), 0.0, 0.0, 0, rng)
+
+
+def rest_at(params, times, temp, rng, caps):
+    """(power, ln scale) of the rest at one temperature, from its two tc 0 codes."""
+    low, high = REST_CODES
+    rests = {}
+    for fc in REST_CODES:
+        leak = caps[fc] * leak_part(params, temp, VDD_REF, 0, rng)
+        rests[fc] = times[(temp, VDD_REF, 0, fc)] - leak
+        if rests[fc] <= 0:
+            raise ModelError(f"the transient at {temp} C, fc {fc} is shorter than its leakage integral")
+    power = math.log(rests[high] / rests[low]) / math.log(caps[high] / caps[low])
+    dt = temp - TEMP_REF
+    current = node_current(params, onset(params, dt, 0.0), dt, 0.0, 0, rng)
+    return power, math.log(rests[high]) - power * math.log(caps[high] / (current * params["rest_pace"]))
+
+
+def reference_pick(params, times, rng, caps):
+    """Range and code that the whole fit will pick, from the 27 C tc 0 transients.
+
+    pick_range reads the model at 27 C, 1.8 V and tc 0 alone. There the
+    rest's quadratics in temperature pass exactly through the 27 C power and
+    scale, so no other transient can move the pick.
+    """
+    trial = dict(params, rest_pace=reference_pace(params, rng, caps))
+    power, log_scale = rest_at(trial, times, TEMP_REF, rng, caps)
+    trial.update(rest_time=math.exp(log_scale), rest_time_temp=0.0, rest_time_temp_2=0.0, rest_time_supply=0.0,
+                 rest_power=power, rest_power_temp=0.0, rest_power_temp_2=0.0,
+                 rest_power_tc=0.0, rest_power_tc_temp=0.0, rest_power_tc_cap=0.0)
+    return pick_range(trial, TEMP_REF, VDD_REF, 0)
 
 
 def rest_fit(params, times, rng, caps):
@@ -515,9 +652,7 @@ def rest_fit(params, times, rng, caps):
     node capacitance at those codes is the measured one, not the array's line.
     """
     low, high = REST_CODES
-    dv = 0.0
-    current = node_current(params, onset(params, 0.0, dv), 0.0, dv, 0, rng)
-    fitted = {"rest_pace": caps[high] / current}
+    fitted = {"rest_pace": reference_pace(params, rng, caps)}
     trial = dict(params, rest_pace=fitted["rest_pace"])
 
     def capacitance(_, fc):
@@ -529,15 +664,9 @@ def rest_fit(params, times, rng, caps):
 
     powers, logs = [], []
     for temp in REST_TEMPS:
-        rests = {}
-        for fc in REST_CODES:
-            leak = capacitance(params, fc) * leak_part(params, temp, VDD_REF, 0, rng)
-            rests[fc] = times[(temp, VDD_REF, 0, fc)] - leak
-            if rests[fc] <= 0:
-                raise ModelError(f"the transient at {temp} C, fc {fc} is shorter than its leakage integral")
-        power = math.log(rests[high] / rests[low]) / math.log(capacitance(params, high) / capacitance(params, low))
+        power, log_scale = rest_at(trial, times, temp, rng, caps)
         powers.append(power)
-        logs.append(math.log(rests[high]) - power * math.log(pace(trial, temp, VDD_REF, 0, rng, high)))
+        logs.append(log_scale)
     dts = [temp - TEMP_REF for temp in REST_TEMPS]
     log_scale, slope, curve = polynomial(dts, logs, 2)
     fitted.update(dict(zip(("rest_power", "rest_power_temp", "rest_power_temp_2"), polynomial(dts, powers, 2))))
@@ -682,15 +811,20 @@ def main():
     bench.temp = corner_temperature(bench.header)
     caps, integrals = bench.caps_and_ranges(sorted({0, 127} | set(REST_CODES)))
 
-    # first range from the leakage integral alone, then from the fitted model
+    # First range from the leakage integral alone, then from the DC fit and
+    # the 27 C transients. A refit repeats only those, before the other
+    # transients run.
     guess = min(RANGES, key=lambda rng: abs(math.log(STAGES * REST_GUESS * (caps[0] + DC_CODE * (caps[127] - caps[0]) / 127)
                                                     * integrals[rng] / TARGET_PERIOD)))
-    params, times = fit(bench, guess, integrals, caps)
+    fitted = guess
+    params, times, (rng, fc) = reference_fit(bench, fitted, integrals, caps)
+    if rng != fitted:
+        print(f"model: refitting at range {rng}, the first fit ran at range {fitted}", file=sys.stderr)
+        fitted = rng
+        params, times, _ = reference_fit(bench, fitted, integrals, caps)
+    times.update(bench.transients(fitted, params, transient_plan()[1:]))
+    params.update(rest_fit(params, times, fitted, caps))
     rng, fc = pick_range(params, TEMP_REF, VDD_REF, 0)
-    if rng != guess:
-        print(f"model: refitting at range {rng}, the first fit ran at range {guess}", file=sys.stderr)
-        params, times = fit(bench, rng, integrals, caps)
-        rng, fc = pick_range(params, TEMP_REF, VDD_REF, 0)
     codes = [(0, rng, fc), (0, rng, second_code(fc)), (TC_SWEEP, rng, fc)]
 
     white, level, noise_figures = bench.timed("noise", noise_levels, bench, params, codes[0])
@@ -701,7 +835,7 @@ def main():
     write_params(params_path, params, [
         "Generated by benches/model.py, the model bench; do not edit.",
         f"Run: {shown(bench.folder)}, revision {revision()}, ring {'extracted' if ringnet.is_flat(ringnet.ring_body(bench.netlist)) else 'schematic'}.",
-        f"Fitted at range {rng}, tc 0, from one-stage DC sweeps, AC, transients and .noise."])
+        f"Fitted at range {fitted}, tc 0, from one-stage DC sweeps, AC, transients and .noise."])
 
     # check points
     vvp = compile_model(bench.folder)

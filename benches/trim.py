@@ -45,13 +45,20 @@ STAGE_BOUND    = 200
 # The trip edge is regenerative and is found only on the step after it
 # starts, so the step is held to a fraction of a stage time.
 STAGE_STEPS    = 500
-COUNT_FULL_S   = 25.5e-3
-SEARCH_PHASES  = 23
+# The engine ends a search in at most 12 periods: the wait for the first
+# tick, three range trials, seven fine trials and the closing period. A
+# fine trial or the closing period with no tick in 100 ms ends it with fail.
+SEARCH_PERIODS = 12
+TRIAL_LIMIT_S  = 0.1
+
+# The search starts from one forced token on stage 3, so the first tick
+# comes a stage time after start. Power-up is the start-up bench's.
+SEARCH_TOKEN   = STAGES - 2
 
 # Each box and supply run starts with stage 4 released and the others held
-# discharged, the state of the ring at a tick, and ends on the next tick.
+# discharged, the state of the ring at a tick, and ends at the fifth
+# handoff, just after the next tick.
 BOX_MARGIN     = 4.0
-RUN_ON         = 0.05
 
 TIE_OHMS       = "10k"
 EDGE           = "10n"
@@ -327,15 +334,19 @@ def search(bench, tc_code):
         raise BenchError(f"iverilog failed: {built.stderr.strip()}")
     (folder / "kit_cells.spice").write_text(bench.kit_cells())
 
-    bound = (SEARCH_PHASES + 2) * COUNT_FULL_S
+    bound = SEARCH_PERIODS * TRIAL_LIMIT_S
+    node = ringnet.stage_net(bench.netlist, "xtimer.xring", "x", SEARCH_TOKEN)
     text = bench.head(f"Trim search at {SEARCH_TEMP} C with the engine")
     text += f".include {ROOT / 'spice' / 'timer.spice'}\n.include kit_cells.spice\n"
-    text += f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
+    text += f"vdd vdd 0 {vdd}\n"
     text += "".join(f"rtie_tc{bit} tc{bit} {'vdd' if (tc_code >> bit) & 1 else '0'} {TIE_OHMS}\n"
                     for bit in range(4))
     text += "xtimer vdd 0 tc0 tc1 tc2 tc3 rng0 rng1 rng2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 tick timer\n"
     text += "ctick tick 0 50f\n"
     text += WHOLE_RING
+    text += "".join(f".ic v({enable})={vdd if index == SEARCH_TOKEN else 0}\n"
+                    for index, enable in enumerate(enable_nodes()))
+    text += f".ic v({node})=0\n"
     text += engine_lines(vdd)
     rng_sum = " + ".join(f"{1 << bit}*(v(rng{bit})[last] gt {half})" for bit in range(3))
     fc_sum = " + ".join(f"{1 << bit}*(v(fc{bit})[last] gt {half})" for bit in range(7))
@@ -360,9 +371,14 @@ def search(bench, tc_code):
     except measure.MeasureError as error:
         raise BenchError(f"search: {error} within {bound * 1e3:.0f} ms; see {folder}")
 
+    rises = [edge for edge in measure.rising_edges(times, tick, half) if edge < done_at]
+    print(f"search_periods = {len(rises)}")
+    if len(rises) > SEARCH_PERIODS:
+        raise BenchError(f"search: {len(rises)} tick periods before done, at most {SEARCH_PERIODS} expected")
+
     # en4 drives the tick, so its rise falls a buffer delay before each tick
     # rise. The window opens a quarter of a stage time early to count it.
-    second = max(edge for edge in measure.rising_edges(times, tick, half) if edge < done_at)
+    second = rises[-1]
     early = period / 20
     period_handoffs("search", times, enables, second - period - early, second - early, half)
     rng_code = int(value(values, "rng_code", "search"))
@@ -379,14 +395,15 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     """One period at the trimmed codes, from stage 4's release to the next tick.
 
     The operating point holds en4 high and stage 4's node at 0 V, so the run
-    starts where a tick leaves the ring. The first tick rise then ends one
-    period, plus the output buffer's few ns. The buffer's input switches
-    below half supply, so the run goes on for a twentieth of the period to
-    see en4's rise through 0.9 V as well.
+    starts where a tick leaves the ring, and it stops at the fifth handoff.
+    The output buffer switches below half supply, so the tick rises a few ns
+    before en4 passes half supply. Each stop fires on the first step past its
+    condition, so the run ends once both have risen in either order.
     """
     half = vdd / 2
     bound = BOX_MARGIN * expected
     node = ringnet.stage_net(bench.netlist, "xtimer.xring", "x", STAGES - 1)
+    last = enable_nodes()[-1]
     text = bench.head(f"Timer at the trimmed codes, {temp} C, {vdd} V")
     text += f".include {ROOT / 'spice' / 'timer.spice'}\n"
     text += f"vdd vdd 0 {vdd}\n"
@@ -400,9 +417,7 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     control = ["set num_threads=1", f"option temp={temp}", "save tick " + " ".join(enable_nodes()),
                f"stop when v(tick) < {half}", f"tran 10u {bound:.6g} 0 {RING_STEP}",
                "delete all", f"stop when v(tick) > {half}", "resume",
-               f"let run_on_to = time[length(time) - 1] * (1 + {RUN_ON})",
-               'set run_on_value = "$&run_on_to"',
-               "delete all", "stop when time > $run_on_value", "resume",
+               "delete all", f"stop when v({last}) > {half}", "resume",
                "wrdata ticks.txt v(tick) " + " ".join(f"v({node})" for node in enable_nodes())]
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     folder, _ = bench.run(name, text)
@@ -410,7 +425,7 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     edges = measure.rising_edges(times, tick, half)
     if not edges:
         raise BenchError(f"{name}: no tick rise within {bound * 1e3:.0f} ms; see {folder}")
-    period_handoffs(name, times, enables, 0.0, edges[0] * (1 + RUN_ON), half)
+    period_handoffs(name, times, enables, 0.0, times[-1], half)
     return edges[0]
 
 

@@ -342,32 +342,49 @@ Every part is trimmed once at the production test, in three steps:
    changes least is kept. The range step is repeated at the kept code until
    it returns the range that the sweep ran at.
 2. The trim engine searches the range and frequency codes at 27 C on the whole
-   timer, counting clk_ref over one ring period per trial. It first searches
-   the three range bits from rng 4 with fc 127, keeping a bit while the count
-   stays at 110 or more, and then each fc bit from the MSB, clearing it again
-   if the count exceeds 100.
+   timer, counting clk_ref (10 kHz) over one ring period a trial. Each
+   trial's code is loaded at the tick edge into a register clocked by the
+   tick, so the counted period runs wholly on that code, and the reference
+   domain reads the loaded code back from that register after the
+   synchronised tick. The search starts at rng 4 and fc 127, keeps each of
+   the three range bits while the period is 11.0 ms or longer, and then
+   each fc bit from the MSB while it stays at 10.0 ms or shorter. The
+   decision compares the live count with each threshold less the
+   synchroniser's fixed latency of three reference cycles (107 and 97).
 3. The engine counts one closing period at the chosen codes and asserts done.
-   It asserts fail beside done if a fine-search trial ended on the saturated
-   count (255) or if the closing count lies outside 96 to 104. No code is
-   fused while fail is high.
+   It asserts fail beside done if the closing count lies outside 96 to 104,
+   or if no tick comes within 100 ms in a fine trial or the closing period,
+   or within 6.55 s (the 16-bit count) in a range trial or before the first
+   tick. No code is fused while fail is high.
 
-The search takes at most 24 ring periods. The chosen tc, rng and fc are then
-fused. ``make production-trim`` runs these steps at every process corner with
-benches/production.py, which uses the trim bench's own functions, and writes
-the table below. In that run the search took 25 to 31 minutes a corner, with
-four corners run at a time.
+A search takes at most 12 ring periods: the wait for the first tick, three
+range trials, seven fine trials and the closing period. The chosen tc, rng
+and fc are then fused. ``make production-trim`` runs these steps at every
+process corner with benches/production.py, which uses the trim bench's own
+functions, and writes the table below. The table was made with the earlier
+engine, which let one period pass after each code change and counted the
+next (24 periods a search), and has not been rerun with the present one; the
+trim bench's searches in CI give the present engine's codes (section 4).
 
 .. include:: production_trim.rst
 
 The trim engine's own testbench (benches/logic.py) runs the engine in Icarus
-around the real-number model with the five corners' parameters, a case landing
-on each of the eight ranges, a tick narrower than a reference period, both
-supply ends, start toggled and raised again, and four cases in which the tick
-stops (in the range step, in the fine search, for one period, and before a
-restart). In the CI runs on commits f4a1786 and d0d8c6a every normal case
-landed within 0.87 % of 10.00 ms with fail low, and every stall ended with done and fail high. The reset test asserts rst_n
-at start, in the range step and in the fine search, and found no unknown bit
-on rng, fc, done or fail.
+around the real-number model with the five corners' parameters and checks
+that every search ends within 12 periods. Its cases are: a case landing on
+each of the eight ranges; trial periods of 10.05, 10.15, 10.25 and 10.35 ms
+at 20 phases of the tick against clk_ref, each ending within one code of the
+code that an exact period measurement would choose; counts that cross the
+fine and the range threshold one reference cycle either side of the tick
+edge; parts that land at rng 6 and 7 with range steps of 2.0 and 2.9 and
+P(7, 127) of 11, 15, 40 and 119 ms, with fail low; a tick narrower than a
+reference period; both supply ends; start toggled and raised again during a
+search; and ticks that stop before the first tick, in the range step, in the
+fine search, in the closing period, for one period, and before a restart,
+each ending with done and fail high within its trial's limit. The reset test
+asserts rst_n at start, in the range step and in the fine search, each held
+and released between two ticks, and found no unknown bit on rng, fc, the
+tick-clocked code register, done or fail. Its figures in the CI run are in
+section 4.
 
 6. Real-number model
 ====================

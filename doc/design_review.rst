@@ -508,19 +508,13 @@ column reader (measure.read_columns); benches/ringnet.py cuts stage 0 out of
 the schematic or the extracted ring for the one-stage runs and finds the
 extracted devices that the current bench probes.
 
-Since the locked limits mark drift out of reach, signoff 1.6c stops its spec
-check at the drift row. It opens each out_of_reach entry as a file, the
-locked entries are text, and the first is too long for a file name (OSError
-36). The rows after drift are measured and written to values.csv, but
-signoff judges none of them, and its faults check will not compare the
-planted fault against a spec check that broke. Both items stand on
-signoff/pending with reasons that start with 'tool:'. signoff/standin.py
-judges the unjudged rows from signoff's values.csv against the locked limits,
-at the number of corners each row names, and the fault from the faulted run's
-report.json (``make signoff``, tests/test_standin.py). Run by hand on the
-build folder of the clean-clone run of commit be424e5, it found every such
-row met and the fault caught by startup_first_tick (67.8 periods at ff_hot,
-four corners outside).
+Until commit 5e6c7fa the locked limits listed drift's attempts as text in
+out_of_reach. signoff opens each entry as a file, so its spec check stopped
+at the drift row, and three pending rows that blamed signoff, with a
+stand-in script that judged the later rows and the faults, stood in. The
+fault was in the locked limits, not in signoff (D1, failures 46). The lock
+now names the three drift records under doc/drift/, and the stand-in, its
+tests and its pending rows are removed.
 
 7. Records behind the failure notes
 ===================================

@@ -201,6 +201,46 @@ def test_allan_floor_known_answer():
 # Header and names
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Onset from a coarse sweep and a fine one across its bracket
+# ------------------------------------------------------------------------------
+
+def falling_inverter(volts):
+    # falls through 0.9 V at 0.1 ln 2 = 69.31 mV, curved so that a coarse
+    # step alone misplaces the crossing
+    return [1.8 * math.exp(-volt / 0.1) for volt in volts]
+
+
+def sweep(start, stop, step):
+    count = round((stop - start) / step)
+    volts = [start + index * step for index in range(count + 1)]
+    return volts, falling_inverter(volts)
+
+
+def test_onset_from_the_fine_sweep():
+    onset_at = model.bracket_onset(sweep(0.0, 0.7, 0.025), sweep(0.05, 0.075, 0.005), 0.9)
+    assert onset_at == pytest.approx(0.1 * math.log(2), abs=1e-4)
+    # the coarse step alone is 0.5 mV out
+    coarse = model.box.dc_trip(*sweep(0.0, 0.7, 0.025), 0.9)
+    assert abs(coarse - 0.1 * math.log(2)) > 3e-4
+
+
+def test_onset_sweep_off_its_bracket_fails():
+    with pytest.raises(model.ModelError, match="not across the coarse step"):
+        model.bracket_onset(sweep(0.0, 0.7, 0.025), sweep(0.075, 0.1, 0.005), 0.9)
+
+
+def test_onset_never_reached_fails():
+    with pytest.raises(model.ModelError, match="never falls"):
+        model.bracket_onset(sweep(0.0, 0.7, 0.025), sweep(0.05, 0.075, 0.005), 1e-6)
+
+
+def test_onset_sweep_with_a_missing_value_fails():
+    volts, inverter = sweep(0.0, 0.7, 0.025)
+    with pytest.raises(model.ModelError, match="node voltages against"):
+        model.bracket_onset((volts, inverter[:-1]), sweep(0.05, 0.075, 0.005), 0.9)
+
+
 def test_corner_temperature(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.temp 0\n.param vdd=1.71\n")
