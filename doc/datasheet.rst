@@ -115,15 +115,17 @@ fs       fs       1.80 V  27 C  typical
 4. Characteristics
 ==================
 
-Every figure below comes from one clean-clone CI run on commit f4a1786 of
-2026-12-24 (``.ci/run``, signoff run of kind models, with signoff/standin.py
-judging the rows after drift, section 9). The CI run on commit b7a6d1f gave
-the same figures and added array_dnl. Extracted means that the ring is Magic's
-extraction of layout/ring.py and that the handoff, start-up and output buffer
-are their schematics, as only the ring is drawn. The model row compares the
-real-number model with ring periods on the extracted ring at the same corner.
-The logic rows come from Icarus and from the stock OpenROAD flow, on which no
-process corner bears, so they are printed under tt.
+Every figure below comes from one clean-clone CI run on commit 79a38c7 of
+2026-12-24 on two cores (``taskset -c 0,1 bash .ci/run``, signoff run of kind
+models, which judged every row and planted fault). ``make release`` on the
+same commit, on eight cores, gave the same figures. Extracted means that the
+ring is Magic's extraction of layout/ring.py and that the handoff, start-up
+and output buffer are their schematics, as only the ring is drawn; signoff
+prints such rows as met on the schematic, since part of the netlist is a
+schematic. The model row compares the real-number model with ring periods on
+the extracted ring at the same corner. The logic rows come from Icarus and
+from the stock OpenROAD flow, on which no process corner bears, so they are
+printed under tt.
 
 The table below lists every row of the specification's locked limits, with the
 project's own trip-point and array rows at its end. A blank cell is a corner
@@ -145,7 +147,7 @@ trims.
      - View
    * - function_typical
      - at most 4 %
-     - 0.906
+     - 0.300
      -
      -
      -
@@ -153,11 +155,11 @@ trims.
      - extracted
    * - period_trimmed
      - at most 4 %
-     - 0.906
-     - 0.004
+     - 0.300
+     - 0.010
      - 0.087
-     - 0.009
-     - 0.505
+     - 0.006
+     - 0.351
      - extracted
    * - core_current
      - at most 10 nA
@@ -169,35 +171,35 @@ trims.
      - extracted
    * - drift (**not met**, out of reach)
      - at most 1500 ppm/C
-     - 40,878
+     - 40,904
      - 42,065
      - 30,807
      - 24,685
-     - 48,308
+     - 48,313
      - extracted
    * - drift_stretch (not met)
      - at most 700 ppm/C (stretch)
-     - 40,878
+     - 40,904
      - 42,065
      - 30,807
      - 24,685
-     - 48,308
+     - 48,313
      - extracted
    * - supply_change
      - at most 12 %
-     - 0.389
+     - 0.399
      - 0.285
      - 0.077
      - 0.042
-     - 0.426
+     - 0.429
      - extracted
    * - charge_per_cycle
      - at least 300 fC
-     - 5,717
+     - 5,634
      - 6,097
      - 3,261
      - 7,232
-     - 4,713
+     - 4,661
      - extracted
    * - array_span
      - at least 8
@@ -251,9 +253,9 @@ trims.
      - at most 3 %
      - 1.05
      - 0.82
-     - 1.57
+     - 1.79
      - 0.93
-     - 0.66
+     - 0.65
      - model against extracted
    * - logic_bench
      - 0 failures
@@ -281,7 +283,7 @@ trims.
      - routed engine
    * - logic_setup_slack
      - at least 0 ns
-     - 79,997.8
+     - 16.94
      -
      -
      -
@@ -327,9 +329,12 @@ The jitter figures are estimates from .noise of the charging node and of the
 threshold inverter, referred through the ramp's slope, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
-The trimmed codes behind these figures are those of the production trim in
-section 5, and the trim engine raised no fail at any corner. The flow's setup
-slack is large because the reference clock runs at 10 kHz.
+The trim engine searched at every corner in 12 periods and raised no fail. It
+chose tc 0 at every corner, and rng and fc of 2 and 71 at tt, 4 and 65 at
+ss_cold, 0 and 39 at ff_hot, 0 and 86 at sf, and 5 and 50 at fs. The flow's
+worst setup path is the crossing from the reference domain into the
+tick-clocked code register, which flow/trim_engine.sdc bounds at 20 ns; the
+reference clock itself runs at 10 kHz.
 
 5. Trim procedure
 =================
@@ -411,19 +416,20 @@ inverter. The parameters of each corner are in model/params, written by
 
 The model bench compares the model with ring periods on the extracted ring at
 six points: 27 C, 0 C and 70 C at the code that the model picks for 10 ms,
-1.71 V and 1.89 V at a second frequency code, and 27 C at that code with
-tc 15. The table below gives its largest error, the error at tc 15 and the
-rest of the stage at the picked codes (model figures, CI run on commit
-b7a6d1f).
+1.71 V at a second frequency code, 1.89 V at the picked code, and 27 C at the
+picked code with tc 15. Each ring run starts from one forced token and stops
+at the fifth handoff. The table below gives its largest error, the error at
+tc 15 and the rest of the stage at the picked codes (model figures, from
+the CI run of section 4).
 
 =======  ===========  =============  ==============  ==============================
 Corner   Error (%)    tc 15 (%)      t_rest (ms)     Codes (rng, fc, second fc)
 =======  ===========  =============  ==============  ==============================
 tt       1.05         -0.86          1.16            2, 72, 32
 ss_cold  0.82         -0.69          1.50            4, 66, 26
-ff_hot   1.57         -1.29          0.75            0, 40, 80
+ff_hot   1.79         -1.29          0.75            0, 40, 80
 sf       0.93         -0.67          0.59            0, 87, 47
-fs       0.66         -0.65          1.62            5, 51, 91
+fs       0.65         -0.65          1.62            5, 51, 91
 =======  ===========  =============  ==============  ==============================
 
 The Allan deviation of the model's tick period at tt, 27 C and 1.8 V, with the
@@ -447,9 +453,9 @@ fits a 120 by 120 um die in the flow.
 8. Typical curves
 =================
 
-The curves are drawn by ``make plots`` (doc/plots.py) from the trim bench's
-results in the CI run on commit f4a1786, at the codes trimmed at each corner,
-on the extracted ring.
+The curves are drawn by doc/plots.py (``make plots``) from the trim bench's
+results in the ``make release`` run on commit 79a38c7, at the codes trimmed
+at each corner, on the extracted ring.
 
 The first figure gives the period against temperature from the trim bench's
 box runs at 0, 15, 27, 40, 55 and 70 C.
@@ -474,9 +480,10 @@ figure).
 9. Sign-off
 ===========
 
-signoff 1.6c stops its spec check at the drift row, because it opens each
-out_of_reach entry of the locked limits as a file and the entries are text.
-The rows after drift are measured and written to signoff's values.csv, and
-signoff/standin.py judges them, and the planted faults, from signoff's own
-results. Both items stand on signoff/pending with reasons that start with
-'tool:'. Only a last line of SIGNOFF PASS is signed off.
+``make test`` runs the measurement tests and ``signoff run`` on
+signoff/timer.toml and signoff/ring.toml; signoff judges every row at every
+corner it names and every planted fault. The drift row stands on
+signoff/pending as out of reach, with the three recorded attempts that the
+locked limits name (doc/drift/attempt_1.rst to attempt_3.rst), so the
+timer's configuration ends SIGNOFF OPEN and the ring's SIGNOFF PASS. Only a
+last line of SIGNOFF PASS is signed off.

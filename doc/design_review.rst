@@ -907,3 +907,172 @@ took 23 minutes 0 seconds and 28 CPU minutes, of which the search took
 1,204 s, against its 10-minute aim. It chose rng 2 and fc 72 with a period
 0.9061 % from 10 ms, as in CI.
 
+
+The engine at one period a trial (section 9, D3) and the cuts of failures 47
+and 48 were then proven on two cores. ``make trim``'s bench at all five
+corners (``signoff sim -j 5 ... trim``, 8 cores, beside ``make
+model-params``) ran each search in 12 periods: 36,332 (tt), 40,334
+(ss_cold), 37,181 (ff_hot), 33,935 (sf) and 43,842 (fs) time points, in
+1,091, 1,271, 1,069, 954 and 1,364 s of wall time. The clean-clone CI run on
+commit 79a38c7 (``taskset -c 0,1 bash .ci/run`` beside a copy of the shared
+folder, empty HOME, CI=true) ended green (.ci/run exit 0; timer SIGNOFF OPEN on drift alone with all three planted faults caught, ring SIGNOFF PASS) in 135 minutes 37 seconds and 262 CPU minutes (15,704 CPU s, ``/usr/bin/time``), over the aims of 110 minutes and 160 CPU minutes and over the 120 minutes that a two-core CI machine allows. Its spec check took 7,105 s and its faults check 1,004 s. The CPU time of each ngspice run was
+read from /proc every 2 s with its run folder. From its 32nd to its 60th minute
+two ngspice runs of the experiment below shared the machine's other cores.
+Before is the CI run on commit b7a6d1f, alone on 8 cores; after is this one
+on two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Slowest corner
+     - Before, slowest (CPU s)
+     - After, slowest (CPU s)
+     - Before, all (CPU s)
+     - After, all (CPU s)
+   * - trim
+     - fs (before), ss_cold (after)
+     - 2,008
+     - 1,764
+     - 9,127
+     - 8,252
+   * - trim, search alone
+     - fs (before), ss_cold (after)
+     - not read alone (1,796 s of wall time)
+     - 1,061
+     - not read
+     - 4,840
+   * - trim, eight box and supply runs
+     - ff_hot (after)
+     - 551 (fs, commit be424e5)
+     - 645
+     - not read
+     - 3,069
+   * - model
+     - ff_hot (before), ss_cold (after)
+     - 922
+     - 804
+     - 3,904
+     - 3,376
+   * - startup
+     - ss_cold
+     - 245
+     - 312
+     - 690
+     - 835
+   * - current
+     - tt (its only corner)
+     - 142
+     - 228
+     - 142
+     - 228
+   * - array (128 codes)
+     - ss_cold
+     - 124
+     - 169
+     - 347
+     - 474
+   * - unit
+     - ss_cold
+     - 59
+     - 67
+     - 261
+     - 255
+   * - jitter
+     - sf (before), fs (after)
+     - 16
+     - 15
+     - 70
+     - 65
+   * - stage, 20 samples
+     - tt (its only corner)
+     - 90
+     - 111
+     - 90
+     - 111
+   * - planted faults, three
+     - all five
+     - 1,082
+     - 1,442
+     - 1,082
+     - 1,442
+
+The searches fell from about 24 to 12 periods, but by less than half in CPU
+time: a period of the search takes about 3,650 time points, against 3,270
+for the box run at the same codes, as each code change at the tick edge
+adds points and Newton iterations. Run by hand on cores of their own beside
+the CI run, the tt search deck cut at 100 ms took 21.9 ms a point with the
+engine and 20.5 ms with the codes tied at rng 4 and fc 127; in the CI run the
+searches took 24 to 27 ms a point with two to eight runs sharing two cores.
+Every other bench keeps its cost, so the trim bench's five searches and
+forty box and supply runs (about 138 CPU minutes) and the model bench (56)
+hold three quarters of the run. The two-core aim of 160 CPU minutes is
+therefore not met, and ci:run_time stays on signoff/pending with these
+figures. Cuts that keep every row and dependence are not in hand: the
+searches and box runs are set by the handoffs of the extracted ring
+(failures 43), and the model bench's six check points are the fewest that
+run each claimed dependence (failures 48). What remains is how the runs are
+packed: on two cores the trim and model benches still start four and three
+runs at once beside another bench, which costs CPU time in shared caches,
+and the order of the benches leaves the last ones alone on one core.
+
+9. Findings after the specification was built
+=============================================
+
+The built project was rerun on a clean clone and its lock and pending list
+were read against signoff's help (D1, D2), and the plan's engine at one
+period a trial was reviewed by a reviewer with only the specification and
+the plan (D3 to D5). D6 to D8 concern the compensated mode and D9 the drawn
+macro, which are not built yet and are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - D1
+     - The locked drift row listed its attempts as text where signoff opens
+       each entry as a file, so the spec check stopped at drift and a
+       stand-in judged the later rows and the faults.
+     - Serious
+     - The lock names doc/drift/attempt_1.rst to attempt_3.rst, each one
+       recorded attempt with its computed and measured boxes. The stand-in,
+       its tests and its 'tool:' rows are removed (failures 46).
+     - The clean-clone CI run on commit 79a38c7: signoff judged every row (spec OPEN on drift alone, 17 of 18 items passed) and caught all three planted faults; ``make release`` on the same commit ends SIGNOFF OPEN on the timer, open only on drift, and SIGNOFF PASS on the ring (README).
+   * - D2
+     - The clean-clone run took 274 CPU minutes, about 137 minutes on two
+       cores against the 120 that a run may take.
+     - Serious
+     - The search runs one period a trial from a forced token, the box and
+       supply runs stop at the fifth handoff, and the model bench's sweeps
+       and decks are merged (section 8, failures 47 and 48).
+     - Not met: the same CI run took 135 minutes 37 seconds and 262 CPU minutes on two cores, against 110 minutes and 160 CPU minutes (section 8); ci:run_time stays on signoff/pending.
+   * - D3
+     - A code set a few reference cycles after a tick leaves the charging
+       stage partly on the old code, so a period counted at once is mixed.
+     - Serious
+     - rtl/trim_engine.sv loads each trial's code at the raw tick edge into
+       a tick-clocked register, and the reference domain counts the period
+       that began at that tick. flow/trim_engine.sdc bounds the crossing
+       from the reference domain into that register at 20 ns, with the
+       reason as its comment.
+     - The trim bench in the CI run on commit 79a38c7: every search in 12 periods, trimmed within 0.006 (sf) to 0.35 % (fs) of 10.00 ms, engine fail low at every corner; the reset test holds the tick-clocked register known.
+   * - D4
+     - The flag read at the raw tick sees a count 2 to 3 short, so fine
+       decisions move from 10.1 to about 10.3 ms.
+     - Serious
+     - The flag compares the live count with 107 and 97, each threshold
+       less the synchroniser's latency of three reference cycles, and the
+       reference domain reads the loaded code back from the tick register.
+     - The logic bench in the same run: the 80 searches at 10.05, 10.15, 10.25 and 10.35 ms, 20 phases each, ended within one code of the exact code (48 on it), within 1.2 % of 10 ms, in 12 periods; the four threshold crossings 1 us either side of the tick kept or dropped the bit as the tick saw it.
+   * - D5
+     - A 100 ms stall limit rejects legal range trials of up to about 2.2 s
+       for parts that land at rng 7.
+     - Serious
+     - Range trials and the wait for the first tick run to the 16-bit count
+       (6.55 s); fine trials and the closing period keep 100 ms.
+     - The logic bench in the same run: the twelve parts landing at rng 6 and 7 ended with fail low within 2.8 % of 10 ms; with no tick, the wait and the range step raised done and fail after 6,553.7 ms, the fine search and the closing period after 100.2 and 100.3 ms.

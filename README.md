@@ -40,24 +40,22 @@ stage 4 starts charging, so one period is five stage times.
 ## Results
 
 The figures below come from the clean-clone CI run of 2026-12-24 on commit
-f4a1786; the passing runs on d0d8c6a and b7a6d1f gave the same figures, and
-the one on b7a6d1f added the model's point at tc 15 and array_dnl. signoff 1.6c stops its spec check at the drift row, which the
-locked limits mark out of reach (signoff/pending, 'tool:' rows), so the rows
-after drift and the planted faults are judged from signoff's own values.csv
-and report.json by signoff/standin.py, which `make test` runs. The ring is
-simulated as Magic's extraction of layout/ring.py; the handoff, start-up and
-output buffer are schematics. The trim rows are taken at 27 C and 1.8 V at
-each process corner, the other rows at each corner's own conditions (tt, sf
-and fs at 27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and
-1.89 V). doc/datasheet.rst gives every figure at every corner. Only SIGNOFF
-PASS is signed off.
+79a38c7, on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME); `make
+release` on the same commit gave the same figures. signoff judges every row
+at every corner it names and every planted fault. The ring is simulated as
+Magic's extraction of layout/ring.py; the handoff, start-up and output buffer
+are schematics. The trim rows are taken at 27 C and 1.8 V at each process
+corner, the other rows at each corner's own conditions (tt, sf and fs at
+27 C and 1.8 V, ss_cold at 0 C and 1.71 V, ff_hot at 70 C and 1.89 V).
+doc/datasheet.rst gives every figure at every corner. Only SIGNOFF PASS is
+signed off.
 
 | Row | Limit | Figure | View | Source |
 |---|---|---|---|---|
-| function_typical | at most 4 % | 0.91 %, tt (rng 2, fc 72) | extracted | trim bench |
-| period_trimmed | at most 4 % | 0.004 to 0.91 % over the five corners, engine fail low | extracted | trim bench |
+| function_typical | at most 4 % | 0.30 %, tt (rng 2, fc 71) | extracted | trim bench |
+| period_trimmed | at most 4 % | 0.006 to 0.35 % over the five corners, each search in 12 periods, engine fail low | extracted | trim bench |
 | core_current | at most 10 nA | 3.72 nA at tt, at the codes trimmed there | extracted | current bench |
-| drift | at most 1500 ppm/C | 24,685 (sf) to 48,308 (fs) ppm/C, not met; out of reach after three recorded attempts | extracted | trim bench |
+| drift | at most 1500 ppm/C | 24,685 (sf) to 48,313 (fs) ppm/C, not met; out of reach after three recorded attempts | extracted | trim bench |
 | supply_change | at most 12 % | 0.042 to 0.43 % | extracted | trim bench |
 | charge_per_cycle | at least 300 fC | 3261 (ff_hot) to 7232 fC | extracted | trim bench |
 | array_span | at least 8 | 11.7 to 12.5 | extracted | array bench |
@@ -65,11 +63,11 @@ PASS is signed off.
 | startup_first_tick | at most 2 periods | 0.64 (ss_cold) to 1.27 (ff_hot) | extracted | startup bench |
 | jitter (estimate) | at most 500 ppm | 204 (fs) to 443 (ss_cold) ppm | extracted | jitter bench |
 | stage_mismatch | reported | sigma/mean 11.1 % over 20 samples, tt | extracted | stage bench |
-| model_agreement | at most 3 % | 0.66 (fs) to 1.57 % (ff_hot) over six points, tc 15 among them | model against extracted | model bench |
-| logic_bench | 0 failures | 0 (23 cases) | RTL on the model | logic bench |
+| model_agreement | at most 3 % | 0.65 (fs) to 1.79 % (ff_hot) over six points, tc 15 among them | model against extracted | model bench |
+| logic_bench | 0 failures | 0 (122 cases) | RTL on the model | logic bench |
 | logic_reset | 0 unknown outputs | 0 | RTL | logic bench |
 | logic_route | 0 violations | 0 | routed engine | flow bench |
-| logic_setup_slack | at least 0 ns | 79,998 ns (slow, 5 % derate) | routed engine | flow bench |
+| logic_setup_slack | at least 0 ns | 16.94 ns (the 20 ns bound into the tick-clocked register; slow, 5 % derate) | routed engine | flow bench |
 | logic_hold_slack | at least 0 ns | 0.21 ns (fast, 5 % derate) | routed engine | flow bench |
 | trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.029 V/V | extracted | unit bench |
 | array_dnl (own row) | at most 1 LSB | 0.40 (ss_cold) to 0.76 LSB (ff_hot) | extracted | array bench |
@@ -90,14 +88,34 @@ PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a last line
 of SIGNOFF PASS is signed off.
 
     make trim     # main job at tt: TC sweep, on-chip search, box, supply sweep
-    make test     # measurement tests, signoff run on both configurations, stand-in
+    make test     # measurement tests, then signoff run on both configurations
 
 `make trim` prints the TC, range and frequency codes it chose, the engine's
-fail flag and the trimmed tick period. Alone on the machine on 2026-12-24
-(commit b9419e1) it took 23 minutes, 20 of them the on-chip search. The whole clean-clone CI run on b7a6d1f, alone on 8 cores,
-passed in 40 minutes 41 seconds and 270 CPU minutes, against the aims of 30
-minutes and about 200 CPU minutes. The trim bench's on-chip searches set
-both (doc/design_review.rst, section 8, and doc/failures.rst, 43).
+fail flag, the number of periods that the search took and the trimmed tick
+period. At tt it chose tc 0, rng 2 and fc 71 in 12 periods, 0.30 % from
+10.00 ms. The clean-clone CI run on commit 79a38c7 on two cores passed
+(.ci/run exit 0) but took 135 minutes 37 seconds and 262 CPU minutes
+(`/usr/bin/time`), over the aims of 110 minutes and 160 CPU minutes and over
+the 120 minutes that a two-core CI machine allows. The trim bench's five
+on-chip searches and forty box and supply runs take about half of that and
+the model bench a fifth (doc/design_review.rst, section 8; signoff/pending).
+
+    make release  # signoff run --release on both configurations
+
+`make release` on commit 79a38c7 (a clean clone beside a copy of the shared
+folder, empty HOME, 8 cores) took 46 minutes and ended:
+
+    PASS  faults       3 of 3 items passed, 621 s
+    SIGNOFF OPEN timer (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    ...
+    PASS  faults       1 of 1 items passed, 4 s
+    figures: ring.area_um2=1.5702e+05
+    SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
+
+The timer is OPEN only on the spec check's drift row, which stands on
+signoff/pending as out of reach with its three recorded attempts; every
+other row was met and all three planted faults were caught. The ring is
+signed off.
 
 Outside CI:
 
@@ -124,6 +142,6 @@ of benches/crossings.toml.
 | model/ | timer_model.sv, the real-number model, its fitted parameters and the Allan deviation script |
 | layout/ | ring.py, the klayout.db script of the ring |
 | flow/ | the OpenROAD flow script, configuration and constraints of the trim engine |
-| signoff/ | timer.toml with the locked timer.limits.toml, ring.toml for the drawn ring, pending, standin.py |
-| doc/ | datasheet.rst, production_trim.rst, allan.rst, design_review.rst, failures.rst, plots |
+| signoff/ | timer.toml with the locked timer.limits.toml, ring.toml for the drawn ring, pending |
+| doc/ | datasheet.rst, production_trim.rst, allan.rst, design_review.rst, failures.rst, the three drift attempts under drift/, plots |
 | tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
