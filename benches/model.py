@@ -533,17 +533,17 @@ class Bench:
         log = spicerun.simulate(lines, folder / f"{name}.sp", benign=r"Eta0 = .* is negative", stops=True)
         return box.release_trip_times(log, len(code_list), half)
 
-    def transients(self, rng, params, plan):
-        """Release-to-trip times {(temp, vdd, tc, fc): seconds} of the decks in plan."""
+    def transients(self, rng, params, decks):
+        """Release-to-trip times {(temp, vdd, tc, fc): seconds} of the decks given."""
         calls = []
-        for temp, vdd, codes in plan:
+        for temp, vdd, codes in decks:
             sets = [{"tc": tc, "rng": rng, "fc": fc} for tc, fc in codes]
             expected = [REST_GUESS * capacitance(params, fc) * leak_part(params, temp, vdd, tc, rng)
                         for tc, fc in codes]
             tcs = "_".join(str(tc) for tc in sorted({tc for tc, _ in codes}))
             calls.append((self.handoff_times, vdd, f"tran_{temp:g}c_tc{tcs}_rng{rng}", temp, sets, expected))
         times = {}
-        for (temp, vdd, codes), measured in zip(plan, self.parallel("transients", calls)):
+        for (temp, vdd, codes), measured in zip(decks, self.parallel("transients", calls)):
             for (tc, fc), seconds in zip(codes, measured):
                 if seconds is None:
                     raise ModelError(f"stage 0 did not trip within its bound at {temp} C, {vdd} V, tc {tc}, fc {fc}")
@@ -551,23 +551,23 @@ class Bench:
         return times
 
 
-def transient_plan():
+def transient_decks():
     """(temperature, supply, [(tc, fc)]) of each transient deck.
 
     The first deck holds the reference's two tc 0 codes alone, since the
     range pick needs no other.
     """
     low, high = REST_CODES
-    plan = [(TEMP_REF, VDD_REF, [(0, low), (0, high)]),
+    decks = [(TEMP_REF, VDD_REF, [(0, low), (0, high)]),
             (TEMP_REF, VDD_REF, [(TC_SWEEP, fc) for fc in REST_CODES])]
     for temp in REST_TEMPS:
         if temp != TEMP_REF:
             codes = [(0, fc) for fc in REST_CODES]
             if temp in TC_FIT_TEMPS:
                 codes.append((TC_SWEEP, high))
-            plan.append((temp, VDD_REF, codes))
-    plan += [(TEMP_REF, vdd, [(0, high)]) for vdd in FIT_SUPPLIES]
-    return plan
+            decks.append((temp, VDD_REF, codes))
+    decks += [(TEMP_REF, vdd, [(0, high)]) for vdd in FIT_SUPPLIES]
+    return decks
 
 
 def dc_fit(bench, rng, integrals, caps):
@@ -605,7 +605,7 @@ def dc_fit(bench, rng, integrals, caps):
 def reference_fit(bench, rng, integrals, caps):
     """DC fit and the reference's tc 0 transients at range rng, and the range they pick."""
     params = dc_fit(bench, rng, integrals, caps)
-    times = bench.transients(rng, params, transient_plan()[:1])
+    times = bench.transients(rng, params, transient_decks()[:1])
     return params, times, reference_pick(params, times, rng, caps)
 
 
@@ -822,7 +822,7 @@ def main():
         print(f"model: refitting at range {rng}, the first fit ran at range {fitted}", file=sys.stderr)
         fitted = rng
         params, times, _ = reference_fit(bench, fitted, integrals, caps)
-    times.update(bench.transients(fitted, params, transient_plan()[1:]))
+    times.update(bench.transients(fitted, params, transient_decks()[1:]))
     params.update(rest_fit(params, times, fitted, caps))
     rng, fc = pick_range(params, TEMP_REF, VDD_REF, 0)
     codes = [(0, rng, fc), (0, rng, second_code(fc)), (TC_SWEEP, rng, fc)]

@@ -46,8 +46,12 @@ STAGE_BOUND    = 200
 # starts, so the step is held to a fraction of a stage time.
 STAGE_STEPS    = 500
 # The engine ends a search in at most 12 periods: the wait for the first
-# tick, three range trials, seven fine trials and the closing period. A
-# fine trial or the closing period with no tick in 100 ms ends it with fail.
+# tick, three range trials, seven fine trials and the closing period. The
+# run is bounded at 12 periods of 100 ms, the engine's limit on a fine trial.
+# Its range trials may legally run to 6.55 s (a part that lands at rng 7),
+# which the engine bench covers; here the longest search ends at about
+# 150 ms (fs), and one that runs past the bound ends the bench with an
+# error, never with a figure.
 SEARCH_PERIODS = 12
 TRIAL_LIMIT_S  = 0.1
 

@@ -1020,10 +1020,10 @@ and the order of the benches leaves the last ones alone on one core.
 =============================================
 
 The built project was rerun on a clean clone and its lock and pending list
-were read against signoff's help (D1, D2), and the plan's engine at one
-period a trial was reviewed by a reviewer with only the specification and
-the plan (D3 to D5). D6 to D8 concern the compensated mode and D9 the drawn
-macro, which are not built yet and are not answered here.
+were read against signoff's help (D1, D2), and the architecture's engine at
+one period a trial was reviewed by a reviewer with only the specification
+and the architecture (D3 to D5). D6 to D8 concern the compensated mode and
+D9 the drawn macro, which are not built yet and are not answered here.
 
 .. list-table::
    :header-rows: 1

@@ -92,8 +92,8 @@ of SIGNOFF PASS is signed off.
 
 `make trim` prints the TC, range and frequency codes it chose, the engine's
 fail flag, the number of periods that the search took and the trimmed tick
-period. At tt it chose tc 0, rng 2 and fc 71 in 12 periods, 0.30 % from
-10.00 ms. The clean-clone CI run on commit 79a38c7 on two cores passed
+period. In the CI run on commit 79a38c7 its bench chose tc 0, rng 2 and
+fc 71 at tt in 12 periods, 0.30 % from 10.00 ms. The clean-clone CI run on commit 79a38c7 on two cores passed
 (.ci/run exit 0) but took 135 minutes 37 seconds and 262 CPU minutes
 (`/usr/bin/time`), over the aims of 110 minutes and 160 CPU minutes and over
 the 120 minutes that a two-core CI machine allows. The trim bench's five
