@@ -10,6 +10,13 @@ export FLOW_HOME
 CONFIG  := signoff/timer.toml
 comma   := ,
 
+# Simulations that one bench keeps going at once (BENCH_SIMULATIONS). signoff
+# runs a job a core, so under signoff run every bench runs one at a time. A
+# target that runs a bench by itself shares its cores among its jobs.
+CORES   := $(shell nproc)
+jobs     = $(shell n=$(1); echo $$(( n < $(CORES) ? n : $(CORES) )))
+share    = $(shell n=$$(( $(CORES) / $(call jobs,$(1)) )); echo $$(( n > 0 ? n : 1 )))
+
 .PHONY: all check-tools layout trim production-trim plots test measure-tests signoff release unit unit-corners jitter crossings logic flow model-params allan clean
 
 all: test
@@ -39,7 +46,7 @@ build/gds/ring.gds: layout/ring.py
 # ------------------------------------------------------------------------------
 
 trim: check-tools layout
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+	BENCH_SIMULATIONS=$(CORES) $(SIGNOFF) sim $(CONFIG) trim --corner tt
 
 unit: check-tools layout
 	$(SIGNOFF) sim $(CONFIG) unit --corner tt
@@ -80,6 +87,7 @@ crossings: check-tools layout
 # ------------------------------------------------------------------------------
 
 PRODUCTION := benches/production.toml
+PRODUCTION_JOBS ?= 4
 
 # The stamp is written beside the run folder, which signoff sim empties. The
 # table is written even when a corner misses, and the target still fails.
@@ -87,7 +95,7 @@ production-trim: check-tools layout
 	mkdir -p build
 	printf 'commit %s\ndate %s\n' "$$(git describe --always --dirty --abbrev=7)" "$$(date -u +%Y-%m-%d)" > build/production.stamp
 	status=0; \
-	$(SIGNOFF) sim -j 4 --out build/production $(PRODUCTION) production --corner tt,ss_cold,ff_hot,sf,fs || status=$$?; \
+	BENCH_SIMULATIONS=$(call share,$(PRODUCTION_JOBS)) $(SIGNOFF) sim -j $(call jobs,$(PRODUCTION_JOBS)) --out build/production $(PRODUCTION) production --corner tt,ss_cold,ff_hot,sf,fs || status=$$?; \
 	$(PYTHON) doc/production_table.py build/production doc/production_trim.rst build/production.stamp || exit 1; \
 	exit $$status
 
@@ -110,7 +118,7 @@ MODEL_JOBS    ?= 3
 # parameters copied into model/params. A missed agreement row still leaves
 # the parameters, so signoff's verdict does not stop the copy.
 model-params: check-tools layout
-	-$(SIGNOFF) sim -j $(MODEL_JOBS) --out $(MODEL_RUN) $(CONFIG) model --corner $(MODEL_CORNERS)
+	-BENCH_SIMULATIONS=$(call share,$(MODEL_JOBS)) $(SIGNOFF) sim -j $(call jobs,$(MODEL_JOBS)) --out $(MODEL_RUN) $(CONFIG) model --corner $(MODEL_CORNERS)
 	mkdir -p model/params
 	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
 	  fitted=$(MODEL_RUN)/spec/model/$$corner/timer_params.txt; \
@@ -132,15 +140,15 @@ measure-tests: check-tools
 	$(PYTHON) -m pytest -q tests
 
 signoff: check-tools layout
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/ring.toml
+	BENCH_SIMULATIONS=1 $(SIGNOFF) run $(CONFIG)
+	BENCH_SIMULATIONS=1 $(SIGNOFF) run signoff/ring.toml
 
 # The release bars on each configuration. The timer ends OPEN while drift
 # stands out of reach, so the ring's verdict is still taken after it.
 release: check-tools layout
 	status=0; \
-	$(SIGNOFF) run --release $(CONFIG) || status=$$?; \
-	$(SIGNOFF) run --release signoff/ring.toml || status=$$?; \
+	BENCH_SIMULATIONS=1 $(SIGNOFF) run --release $(CONFIG) || status=$$?; \
+	BENCH_SIMULATIONS=1 $(SIGNOFF) run --release signoff/ring.toml || status=$$?; \
 	exit $$status
 
 test: measure-tests signoff

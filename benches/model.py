@@ -73,11 +73,6 @@ DC_TOP         = 0.7
 DC_STEP        = 25e-3
 ONSET_STEP     = 5e-3
 
-# Runs go in parallel, each ngspice on one thread. A whole-ring run holds
-# about 0.6 GB, so three a corner keep five corners within the machine's
-# memory beside the trim bench's own runs.
-WORKERS        = 3
-
 SIMPSON        = 64
 POLES_FROM_HZ  = 1e-5
 FLICKER_BAND   = (1e-4, 1.0)
@@ -385,7 +380,7 @@ class Bench:
     def __init__(self):
         self.folder, self.header, self.netlist, self.vdd = spicerun.environment()
         self.folders = {vdd: self.folder / f"stage_{vdd:.2f}".replace(".", "v") for vdd in (VDD_REF,) + FIT_SUPPLIES}
-        self.pool = ThreadPoolExecutor(WORKERS)
+        self.pool = ThreadPoolExecutor(spicerun.simulations())
         self.walls = {}
 
     def timed(self, name, action, *args):
@@ -395,7 +390,7 @@ class Bench:
         return result
 
     def parallel(self, name, calls):
-        """Results of the calls (action, *args), WORKERS at a time, in order."""
+        """Results of the calls (action, *args), in order, as many at once as the bench may run."""
         started = time.monotonic()
         runs = [self.pool.submit(*call) for call in calls]
         try:

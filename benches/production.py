@@ -10,10 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import trim     # noqa: E402
 
-# Four corners run side by side, so the two TC temperatures run one after the
-# other to keep one ngspice process a corner.
-trim.TC_WORKERS = 1
-
 
 def main():
     bench = trim.Bench()

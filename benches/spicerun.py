@@ -42,6 +42,24 @@ def environment():
     return folder, header, netlist, vdd
 
 
+def simulations():
+    """How many ngspice runs a bench may keep going at once (BENCH_SIMULATIONS).
+
+    One by default. signoff runs a bench job a core, and a run that shares its
+    core costs more CPU for the same time points, so only a target that runs
+    one bench by itself asks for more, up to the cores it was given.
+    """
+    text = os.environ.get("BENCH_SIMULATIONS", "1")
+    cores = len(os.sched_getaffinity(0))
+    try:
+        count = int(text)
+    except ValueError:
+        raise RunError(f"BENCH_SIMULATIONS must be a whole number of runs, not {text!r}") from None
+    if count < 1 or count > cores:
+        raise RunError(f"BENCH_SIMULATIONS={count} lies outside 1 to the {cores} cores this bench may use")
+    return count
+
+
 def bench_main(name, run, errors, heading=None):
     """Exit status of a command bench: run(folder, header, netlist, vdd) printed as name = value."""
     try:

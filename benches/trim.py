@@ -77,10 +77,6 @@ WHOLE_RING     = ".option method=gear trtol=1 klu\n"
 # (doc/failures.rst 31).
 RING_STEP      = "40u"
 
-# Box and supply runs go in parallel, each ngspice on one thread. Four a
-# corner keeps five corners within the machine's memory.
-WORKERS        = 4
-TC_WORKERS     = len(TC_TEMPS)
 CAP_FREQUENCY  = 10e3
 
 # The charging path hands over to the boost once the threshold inverter's
@@ -129,6 +125,10 @@ class Bench:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError) as error:
             raise BenchError(f"SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({error})")
+        try:
+            self.simulations = spicerun.simulations()
+        except spicerun.RunError as error:
+            raise BenchError(str(error)) from None
         self.walls = {}
 
     def run(self, name, text):
@@ -256,7 +256,7 @@ def range_step(bench, tc_code):
 
 def tc_sweep(bench, rng_code):
     code_list = [{"tc": code, "rng": rng_code, "fc": TC_FC} for code in TC_CODES]
-    with ThreadPoolExecutor(TC_WORKERS) as pool:
+    with ThreadPoolExecutor(bench.simulations) as pool:
         runs = {temp: pool.submit(stage_times, bench, f"tc_{temp}c_rng{rng_code}", temp, code_list)
                 for temp in TC_TEMPS}
         times = {temp: run.result() for temp, run in runs.items()}
@@ -528,7 +528,7 @@ def main():
     slope = math.log(tc_times[cold][tc_code] / tc_times[hot][tc_code]) / (hot - cold)
     # the box run at the search's temperature is also the nominal supply's
     runs = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(bench.simulations) as pool:
         for temp in BOX_TEMPS:
             expected = period * math.exp(slope * (SEARCH_TEMP - temp))
             runs[("box", temp)] = pool.submit(trimmed_period, bench, f"box_{temp}c", codes, temp, bench.vdd, expected)

@@ -336,6 +336,93 @@ worst setup path is the crossing from the reference domain into the
 tick-clocked code register, which flow/trim_engine.sdc bounds at 20 ns; the
 reference clock itself runs at 10 kHz.
 
+4.1 Charging path
+-----------------
+
+The table below was recorded from ``signoff sim -j 5 signoff/timer.toml unit``
+at every corner on commit 6054dca (extracted ring, the same figures that
+``make unit-corners`` prints). Stage 0 runs at range 3 and fc 64. I(0) and
+I(Vtrip) are read at 0 and 90 % of the trip point at each corner's 27 C
+sweep point, and the stage times at each corner's own temperature and
+supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point 0 / 27 / 70 C (V)
+     - I(0), TC 0 / 15 (nA)
+     - I(Vtrip), TC 0 / 15 (nA)
+     - Stage time, TC 0 / 15 (ms)
+     - A branch falls with temperature
+   * - tt
+     - 0.337 / 0.342 / 0.353
+     - 23.8 / 27.3
+     - 5.25 / 7.09
+     - 1.20 / 0.955
+     - no
+   * - ss_cold
+     - 0.262 / 0.277 / 0.282
+     - 7.03 / 7.32
+     - 1.65 / 1.82
+     - 14.5 / 14.1
+     - no
+   * - ff_hot
+     - 0.397 / 0.402 / 0.408
+     - 66.3 / 103.8
+     - 14.9 / 32.3
+     - 0.132 / 0.033
+     - no
+   * - sf
+     - 0.422 / 0.428 / 0.433
+     - 124.8 / 125.1
+     - 30.2 / 30.3
+     - 0.220 / 0.214
+     - no
+   * - fs
+     - 0.227 / 0.257 / 0.267
+     - 2.68 / 24.5
+     - 0.65 / 15.5
+     - 8.20 / 0.662
+     - no
+
+At 90 % of the trip point, from 0 to 70 C, the native branch rises 7.6 times
+at tt (2.09 to 15.9 nA) and the PMOS branch 92 times (0.24 to 21.7 nA). No
+branch falls with temperature at any corner, which is why the drift row is out
+of reach.
+
+4.2 Mismatch against the trim range
+-----------------------------------
+
+The stage bench's 20 samples at tt gave a charge-time sigma over mean of
+11.1 % on the extracted ring in the CI run of section 4. Three sigma is about
+33 %. The ring's period is the sum of five stage times, so stage-to-stage
+mismatch averages down, and what remains is trimmed as one period. Each range
+step is 1.4 to 2.9 times in period at tt, and fc 32 to 127 covers 3.4 to 1, so
+a period that is 33 % long or short still lands in the array one range away.
+
+4.3 Corner crossings
+--------------------
+
+The crossings that the specification's ranges allow were run outside CI with
+``make crossings`` (benches/crossings.toml, extracted ring with the larger
+bias devices of failures 35): the array bench, the shortest of the ring, and
+the start-up bench, the shortest of the handoff, start-up and output buffer.
+ss at 0 C and 1.71 V is the ss_cold corner, which CI runs. The table below
+gives the results.
+
+==================================  ==========  ======================================
+Crossing                            Array span  Start-up: charging stages, first tick
+==================================  ==========  ======================================
+ff, 70 C, 1.71 V                    11.72       1, 1.31 periods
+ss, 0 C, 1.71 V, res and cap low    11.75       1, 0.64 periods
+ff, 70 C, 1.89 V, res and cap high  12.43       1, 1.32 periods
+==================================  ==========  ======================================
+
+At ss with the passives low the start-up bench first lost a handoff with
+chgtol 1e-16. The cause was numerical, and chgtol is now 1e-17 (failures 31
+and 34). The trim, current and jitter benches were not run at the crossings.
+
 5. Trim procedure
 =================
 

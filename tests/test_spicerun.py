@@ -2,6 +2,7 @@
 # test_spicerun.py    Reading figures from ngspice logs
 # ==============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -113,3 +114,31 @@ def test_bench_main_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert spicerun.bench_main("array", lambda *_: {"span": 12.0}, ()) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Simulations at once
+# ------------------------------------------------------------------------------
+
+def test_one_simulation_by_default(monkeypatch):
+    monkeypatch.delenv("BENCH_SIMULATIONS", raising=False)
+    assert spicerun.simulations() == 1
+
+
+def test_simulations_up_to_the_cores(monkeypatch):
+    cores = len(os.sched_getaffinity(0))
+    monkeypatch.setenv("BENCH_SIMULATIONS", str(cores))
+    assert spicerun.simulations() == cores
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5", ""])
+def test_garbled_simulations_fail(monkeypatch, text):
+    monkeypatch.setenv("BENCH_SIMULATIONS", text)
+    with pytest.raises(spicerun.RunError):
+        spicerun.simulations()
+
+
+def test_more_simulations_than_cores_fail(monkeypatch):
+    monkeypatch.setenv("BENCH_SIMULATIONS", str(len(os.sched_getaffinity(0)) + 1))
+    with pytest.raises(spicerun.RunError):
+        spicerun.simulations()

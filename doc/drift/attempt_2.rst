@@ -72,3 +72,25 @@ the native still rises about 10 times from 0 to 70 C, and the off PMOS 162
 times, so the sum still rises with temperature and no TC code flattens it.
 The threshold inverter's slew, which shortens with temperature, is still most
 of the stage time at ss and fs.
+
+5. Other rows
+=============
+
+The table below compares the rows that the lower trip point can move, each
+from a bench run on the schematic, with the jitter runs in
+build/sim/jitter-a1-CORNER and build/sim/jitter-a2-CORNER and the other runs
+of attempt 2 named in the last column.
+
+================= ===================== ===================== ========================
+Row               Attempt 1             Attempt 2             Run of attempt 2
+================= ===================== ===================== ========================
+jitter, tt        377 ppm               391 ppm               jitter-a2-tt
+jitter, ss_cold   697 ppm               484 ppm               jitter-a2-ss_cold
+jitter, ff_hot    373 ppm               224 ppm               jitter-a2-ff_hot
+jitter, sf        379 ppm               361 ppm               jitter-a2-sf
+jitter, fs        5,987 ppm             215 ppm               jitter-a2-fs
+charge per cycle  1,917 to 2,676 fC     853 to 1,473 fC       box-a2-CORNER
+trip supply slope 0 V/V                 0 V/V at every corner unit-a2-CORNER
+startup, tt       met                   met (0.77 periods)    startup-a2-tt
+core current, tt  337 nA                4,337 nA              current-a2-tt
+================= ===================== ===================== ========================
