@@ -768,10 +768,11 @@ def ring_period(ring_bench, temp, vdd, codes, expected):
     tc, rng, fc = codes
     name = point_name(temp, vdd, fc, tc).replace("error_", "ring_").removesuffix("_pct")
     try:
-        return trim.trimmed_period(ring_bench, name, {"tc": tc, "rng": rng, "fc": fc}, temp, vdd,
-                                   RING_MARGIN * expected)
+        period, counts = trim.trimmed_period(ring_bench, name, {"tc": tc, "rng": rng, "fc": fc}, temp, vdd,
+                                             RING_MARGIN * expected)
     except trim.BenchError as error:
         raise ModelError(str(error)) from None
+    return name, period, counts
 
 
 def corner_temperature(header):
@@ -836,8 +837,11 @@ def main():
     vvp = compile_model(bench.folder)
     ring_bench = trim.Bench()
     models = [model_period(vvp, params_path, temp, vdd, codes[which]) for temp, vdd, which in CHECKS]
-    rings = bench.parallel("ring", [(ring_period, ring_bench, temp, vdd, codes[which], model)
-                                    for (temp, vdd, which), model in zip(CHECKS, models)])
+    rings = []
+    for name, period, counts in bench.parallel("ring", [(ring_period, ring_bench, temp, vdd, codes[which], model)
+                                                        for (temp, vdd, which), model in zip(CHECKS, models)]):
+        trim.print_handoffs(name, counts)
+        rings.append(period)
     bench.pool.shutdown()
     errors, figures = {}, {}
     for (temp, vdd, which), model, ring in zip(CHECKS, models, rings):

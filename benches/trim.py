@@ -317,13 +317,17 @@ def enable_nodes():
 def period_handoffs(name, times, enables, start, stop, half):
     """Enable rises within [start, stop), which must be one of each."""
     counts = measure.handoffs(times, enables, start, stop, half)
-    print(f"{name} handoffs en0..en4: {' '.join(str(count) for count in counts)}", file=sys.stderr)
-    print(f"{name}_handoffs = {sum(counts)}")
     try:
         measure.check_handoffs(counts, name)
     except measure.MeasureError as error:
-        raise BenchError(f"{error}; a lost or repeated handoff") from None
+        raise BenchError(f"{error} (en0..en4: {' '.join(str(count) for count in counts)}); "
+                         "a lost or repeated handoff") from None
     return counts
+
+
+def print_handoffs(name, counts):
+    print(f"{name} handoffs en0..en4: {' '.join(str(count) for count in counts)}", file=sys.stderr)
+    print(f"{name}_handoffs = {sum(counts)}")
 
 
 def search(bench, tc_code):
@@ -384,7 +388,7 @@ def search(bench, tc_code):
     # rise. The window opens a quarter of a stage time early to count it.
     second = rises[-1]
     early = period / 20
-    period_handoffs("search", times, enables, second - period - early, second - early, half)
+    print_handoffs("search", period_handoffs("search", times, enables, second - period - early, second - early, half))
     rng_code = int(value(values, "rng_code", "search"))
     fc_code = int(value(values, "fc_code", "search"))
     failed = int(value(values, "engine_fail", "search"))
@@ -396,7 +400,7 @@ def search(bench, tc_code):
 # ------------------------------------------------------------------------------
 
 def trimmed_period(bench, name, codes, temp, vdd, expected):
-    """One period at the trimmed codes, from stage 4's release to the next tick.
+    """One period at the trimmed codes, from stage 4's release to the next tick, and its handoffs.
 
     The operating point holds en4 high and stage 4's node at 0 V, so the run
     starts where a tick leaves the ring, and it stops at the fifth handoff.
@@ -429,8 +433,7 @@ def trimmed_period(bench, name, codes, temp, vdd, expected):
     edges = measure.rising_edges(times, tick, half)
     if not edges:
         raise BenchError(f"{name}: no tick rise within {bound * 1e3:.0f} ms; see {folder}")
-    period_handoffs(name, times, enables, 0.0, times[-1], half)
-    return edges[0]
+    return edges[0], period_handoffs(name, times, enables, 0.0, times[-1], half)
 
 
 # ------------------------------------------------------------------------------
@@ -527,16 +530,21 @@ def main():
     # follows the TC sweep's charge times at the chosen code, log-interpolated.
     slope = math.log(tc_times[cold][tc_code] / tc_times[hot][tc_code]) / (hot - cold)
     # the box run at the search's temperature is also the nominal supply's
-    runs = {}
+    runs, run_names = {}, {}
     with ThreadPoolExecutor(bench.simulations) as pool:
         for temp in BOX_TEMPS:
             expected = period * math.exp(slope * (SEARCH_TEMP - temp))
+            run_names[("box", temp)] = f"box_{temp}c"
             runs[("box", temp)] = pool.submit(trimmed_period, bench, f"box_{temp}c", codes, temp, bench.vdd, expected)
         for vdd in SUPPLIES:
             if vdd != bench.vdd:
                 name = f"supply_{vdd:.2f}".replace(".", "v")
+                run_names[("supply", vdd)] = name
                 runs[("supply", vdd)] = pool.submit(trimmed_period, bench, name, codes, SEARCH_TEMP, vdd, period)
-        measured = {key: run.result() for key, run in runs.items()}
+        measured = {}
+        for key, run in runs.items():
+            measured[key], counts = run.result()
+            print_handoffs(run_names[key], counts)
 
     box = {temp: measured[("box", temp)] for temp in BOX_TEMPS}
     for temp in BOX_TEMPS:
