@@ -118,7 +118,8 @@ fs       fs       1.80 V  27 C  typical
 Every figure below comes from one clean-clone CI run on commit 79a38c7 of
 2026-12-24 on two cores (``taskset -c 0,1 bash .ci/run``, signoff run of kind
 models, which judged every row and planted fault). ``make release`` on the
-same commit, on eight cores, gave the same figures. Extracted means that the
+same commit, on eight cores, and the all-core clean-clone CI run on commit
+13fa10d (2026-12-25) gave the same figures. Extracted means that the
 ring is Magic's extraction of layout/ring.py and that the handoff, start-up
 and output buffer are their schematics, as only the ring is drawn; signoff
 prints such rows as met on the schematic, since part of the netlist is a

@@ -248,8 +248,8 @@ named as failures N are in doc/failures.rst.
      - The search runs one period a trial from a forced token, and the box,
        supply and model ring runs stop at the fifth handoff (failures 47
        and 48).
-     - Two-core CI run on 79a38c7: 135.6 minutes and 262 CPU minutes, not
-       met there. Met with D10.
+     - Not met. Two-core CI runs on 79a38c7 and 8338c3d: 135.6 and 140.4
+       minutes, 262 and 263 CPU minutes (doc/run_cost.rst).
    * - D3
      - A code set a few reference cycles after a tick leaves the charging
        stage partly on the old code.
@@ -305,7 +305,10 @@ named as failures N are in doc/failures.rst.
      - Under ``signoff run`` every bench runs one simulation at a time
        (BENCH_SIMULATIONS, default 1). ``make trim`` and ``make
        model-params`` share their cores (failures 49).
-     - The two-core CI run and ``make trim`` in doc/run_cost.rst, section 2.
+     - Not met on this machine. Two-core CI run on 8338c3d: 140.4 minutes
+       and 263 CPU minutes with the same figures; all-core run on 13fa10d
+       61.4 minutes; ``make trim`` 17.9 minutes (doc/run_cost.rst, sections
+       2.9 and 2.10).
    * - D11
      - This record had become a run log of 1,078 lines.
      - Moderate

@@ -215,3 +215,87 @@ eight                              30.9        182         1,474       357
 
 Four copies of the tt box deck on one core took 54.1 to 54.6 CPU s each,
 against 38.9 s for one alone, with the same period. This is finding D10.
+
+2.9 Commit 13fa10d, eight cores, one simulation a job
+-----------------------------------------------------
+
+With BENCH_SIMULATIONS at its default of one (failures 49), the all-core run
+on 2026-12-25 passed (exit 0, timer SIGNOFF OPEN on drift alone with all
+three planted faults caught, ring SIGNOFF PASS) in 61 minutes 21 seconds and
+20,369 CPU s (339 CPU minutes), over the 30-minute aim. Every figure equals
+the run of section 2.7 to the digits that the datasheet prints. For about
+nine minutes of its first half one core also ran the tt box deck and 30 ms of
+the tt search deck, for the per-point figures below.
+
+=================================  ==============  =========  ===============
+Bench or phase                     Slowest corner  CPU (s)    All corners (s)
+=================================  ==============  =========  ===============
+trim                               fs              2,322      10,208
+trim, search alone                 fs              1,465      6,239
+trim, eight box and supply runs    fs              770        3,571
+model                              ss_cold         1,052      4,629
+startup                            ss_cold         448        1,344
+current                            tt              274        274
+array, 128 codes                   ss_cold         267        692
+flow (its own report)              slow and fast   216        216
+stage, 20 samples                  tt              152        152
+unit                               ss_cold         83         339
+jitter                             tt              22         88
+fault startup_cap_unit                             1,361
+fault cap_bit_order                                658
+spec check (wall)                                  2,931
+faults check (wall)                                717
+=================================  ==============  =========  ===============
+
+A time point costs more here than in the figures behind the estimate of 160
+CPU minutes. Alone on a core, the tt search took 932 s against 418.6 s for the
+same 36,332 accepted points (25.6 against 11.5 ms a point). The tt box deck
+took 76.2 s with the start-up file that signoff writes and 55.9 s without it,
+against 38.9 s. Run beside this CI run, the box deck spent 73 % of its
+analysis time loading the devices, 5.1 ms an iteration at 3.9 iterations an
+accepted point.
+
+``make trim`` on the tree of this commit, alone on the machine with eight
+simulations at once, took 17 minutes 54 seconds and 1,579 CPU s, against its
+10-minute aim. The search took 932 s and the eight box and supply runs 64 to
+84 s each. It chose tc 0, rng 2 and fc 71 in 12 periods, 0.2997 % from
+10.00 ms, with every figure as in CI.
+
+2.10 Commit 8338c3d, two cores, one simulation a job
+----------------------------------------------------
+
+The two-core run (``taskset -c 0,1``, CI=true, nothing else on the machine but
+a /proc sampler on another core) passed (exit 0, timer SIGNOFF OPEN on drift
+alone with all three planted faults caught, ring SIGNOFF PASS) in 140 minutes
+21 seconds and 15,789 CPU s (263 CPU minutes), over the aims of 110 minutes
+and 160 CPU minutes and over the 120 minutes that a two-core CI machine
+allows. Every figure equals the run of section 2.9. Against section 2.7 the
+CPU time is the same, so on this machine the shared cores had cost little.
+The model bench started only after 83 minutes, when the five trim benches had
+ended, and ran last beside the faults.
+
+=================================  ==============  =========  ===============
+Bench or phase                     Slowest corner  CPU (s)    All corners (s)
+=================================  ==============  =========  ===============
+trim                               ss_cold         1,822      7,712
+trim, search alone                 ss_cold         1,184      4,744
+trim, eight box and supply runs    fs              685        2,680
+model                              fs              916        3,555
+startup                            ss_cold         346        1,105
+current                            tt              216        216
+flow (its own report)              slow and fast   177        177
+array, 128 codes                   ss_cold         169        488
+stage, 20 samples                  tt              89         89
+unit                               ss_cold         73         286
+jitter                             ss_cold         18         77
+fault startup_cap_unit                             1,155
+fault cap_bit_order                                534
+spec check (wall)                                  7,226
+faults check (wall)                                1,161
+=================================  ==============  =========  ===============
+
+The trim bench's searches and box and supply runs hold 124 CPU minutes, the
+model bench 59 and the start-up fault 19. Within 160 CPU minutes on this
+machine the run would need about 100 fewer, which is more than every box,
+supply and model ring run together. That is a choice of which whole-ring
+periods to run, and it is not made here.

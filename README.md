@@ -41,7 +41,8 @@ stage 4 starts charging, so one period is five stage times.
 
 The figures below come from the clean-clone CI run of 2026-12-24 on commit
 79a38c7, on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME); `make
-release` on the same commit gave the same figures. signoff judges every row
+release` on the same commit, and the all-core clean-clone CI run of
+2026-12-25 on commit 13fa10d, gave the same figures. signoff judges every row
 at every corner it names and every planted fault. The ring is simulated as
 Magic's extraction of layout/ring.py; the handoff, start-up and output buffer
 are schematics. The trim rows are taken at 27 C and 1.8 V at each process
@@ -92,13 +93,21 @@ of SIGNOFF PASS is signed off.
 
 `make trim` prints the TC, range and frequency codes it chose, the engine's
 fail flag, the number of periods that the search took and the trimmed tick
-period. In the CI run on commit 79a38c7 its bench chose tc 0, rng 2 and
-fc 71 at tt in 12 periods, 0.30 % from 10.00 ms. The clean-clone CI run on commit 79a38c7 on two cores passed
-(.ci/run exit 0) but took 135 minutes 37 seconds and 262 CPU minutes
-(`/usr/bin/time`), over the aims of 110 minutes and 160 CPU minutes and over
-the 120 minutes that a two-core CI machine allows. The trim bench's five
-on-chip searches and forty box and supply runs take about half of that and
-the model bench a fifth (doc/design_review.rst, section 8; signoff/pending).
+period. Under `signoff run` every bench runs one simulation at a time, since
+signoff already runs a job a core; `make trim` runs up to as many as the
+cores it is given (`BENCH_SIMULATIONS`, which changes no deck and no figure).
+On the tree of commit 13fa10d, alone on eight cores, it took 17 minutes
+54 seconds against its 10-minute aim, and chose tc 0, rng 2 and fc 71 at tt
+in 12 periods, 0.2997 % from 10.00 ms, as in CI.
+
+The clean-clone CI run on commit 8338c3d on two cores (`taskset -c 0,1 bash
+.ci/run`, empty HOME, CI=true, one simulation a job) passed (.ci/run exit 0)
+but took 140 minutes 21 seconds and 263 CPU minutes (`/usr/bin/time`), over
+the aims of 110 minutes and 160 CPU minutes and over the 120 minutes that a
+two-core CI machine allows. The all-core run on commit 13fa10d took 61
+minutes 21 seconds against the 30-minute aim. A time point costs more on this
+machine than in the figures behind those aims, and the trim and model benches
+hold about 190 of the 263 CPU minutes (doc/run_cost.rst; signoff/pending).
 
     make release  # signoff run --release on both configurations
 
@@ -143,5 +152,5 @@ of benches/crossings.toml.
 | layout/ | ring.py, the klayout.db script of the ring |
 | flow/ | the OpenROAD flow script, configuration and constraints of the trim engine |
 | signoff/ | timer.toml with the locked timer.limits.toml, ring.toml for the drawn ring, pending |
-| doc/ | datasheet.rst, production_trim.rst, allan.rst, design_review.rst, failures.rst, the three drift attempts under drift/, plots |
+| doc/ | datasheet.rst, production_trim.rst, allan.rst, design_review.rst, run_cost.rst, failures.rst, the three drift attempts under drift/, plots |
 | tests/ | measurement tests, inputs in tests/cases/, planted faults in tests/faults/ |
