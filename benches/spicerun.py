@@ -45,9 +45,9 @@ def environment():
 def simulations():
     """How many ngspice runs a bench may keep going at once (BENCH_SIMULATIONS).
 
-    One by default. signoff runs a bench job a core, and a run that shares its
-    core costs more CPU for the same time points, so only a target that runs
-    one bench by itself asks for more, up to the cores it was given.
+    One by default, since signoff already runs a bench job a core. Only a
+    target that runs one bench by itself asks for more, up to the cores it was
+    given.
     """
     text = os.environ.get("BENCH_SIMULATIONS", "1")
     cores = len(os.sched_getaffinity(0))
