@@ -407,7 +407,7 @@ a period that is 33 % long or short still lands in the array one range away.
 
 The crossings that the specification's ranges allow were run outside CI with
 ``make crossings`` (benches/crossings.toml, extracted ring with the larger
-bias devices of failures 35): the array bench, the shortest of the ring, and
+bias devices of failures 35, recorded with commit bd460aa): the array bench, the shortest of the ring, and
 the start-up bench, the shortest of the handoff, start-up and output buffer.
 ss at 0 C and 1.71 V is the ss_cold corner, which CI runs. The table below
 gives the results.

@@ -49,8 +49,8 @@ named as failures N are in doc/failures.rst.
      - Held stages draw charging-path current with no cut in the path.
      - Serious
      - A stage rail switched to VDD only while the stage charges.
-     - Current bench in the CI run on 79a38c7: held stages at most
-       0.20 pA each beside core_na 3.72 nA.
+     - Current bench in the all-core CI run on 13fa10d: held stages at most
+       0.19 pA each beside core_na 3.72 nA.
    * - R4
      - A jitter estimate read at one point of the ramp reads about four
        times low.
@@ -113,8 +113,8 @@ named as failures N are in doc/failures.rst.
      - Serious
      - Every gate after the threshold inverter is starved from the shared
        bias or closed in the loop through the boost (failures 19).
-     - Current bench in the CI run on 79a38c7: core_na 3.72 nA at the tt
-       codes, trip chain 37.4 pA.
+     - Current bench in the all-core CI run on 13fa10d: core_na 3.72 nA,
+       trip chain 37.0 pA.
    * - B2
      - At sf the weakest range was three times too strong, and the search
        ended 24 % short at rng 0, fc 127.
