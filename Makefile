@@ -17,7 +17,7 @@ CORES   := $(shell nproc)
 jobs     = $(shell n=$(1); echo $$(( n < $(CORES) ? n : $(CORES) )))
 share    = $(shell n=$$(( $(CORES) / $(call jobs,$(1)) )); echo $$(( n > 0 ? n : 1 )))
 
-.PHONY: all check-tools layout trim production-trim plots test measure-tests signoff release unit unit-corners jitter crossings logic flow model-params allan clean
+.PHONY: all check-tools layout trim production-trim plots test measure-tests signoff release unit unit-corners jitter trimmed-codes crossings logic flow model-params allan clean
 
 all: test
 
@@ -59,6 +59,15 @@ unit-corners: check-tools layout
 
 jitter: check-tools layout
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+
+# The jitter bench's codes: the trim bench at every corner, and the codes it
+# chose at each process written to benches/trimmed_codes.toml. signoff's
+# verdict does not stop the table, whose writer checks each search itself.
+TRIMMED := build/trimmed
+
+trimmed-codes: check-tools layout
+	-BENCH_SIMULATIONS=$(call share,5) $(SIGNOFF) sim -j $(call jobs,5) --out $(TRIMMED) $(CONFIG) trim --corner tt,ss_cold,ff_hot,sf,fs
+	$(PYTHON) benches/trimmed_codes.py $(TRIMMED) benches/trimmed_codes.toml
 
 # ------------------------------------------------------------------------------
 # Trim engine

@@ -2,8 +2,8 @@ Core supply current over whole tick periods
 * ==============================================================================
 * current.sp    Supply current of the timer alone after start-up
 * ==============================================================================
-* Codes tc 0, rng 2, fc 72, which the trim bench chose at tt on the extracted
-* ring (a 10.09 ms period there), tied through 10 kohm. The current is averaged from
+* Codes tc 0, rng 2, fc 109, which the trim bench chose at tt on the extracted
+* ring (benches/trimmed_codes.toml), tied through 10 kohm. The current is averaged from
 * the second tick to the third, and the run fails unless every stage charges
 * exactly once in that window. The bound is 17 stage times at 50 times the
 * typical stage time of 2 ms, sized for ss_cold.
@@ -15,7 +15,7 @@ rhigh vdd  code_high 10k
 rlow  code_low 0 10k
 
 xtimer vdd 0 code_low code_low code_low code_low code_low code_high code_low
-+ code_low code_low code_low code_high code_low code_low code_high tick timer
++ code_high code_low code_high code_high code_low code_high code_high tick timer
 ctick tick 0 50f
 
 * Gear with trtol 1, as in the start-up bench. The trapezoidal rule rings by

@@ -271,20 +271,20 @@ def flicker_coefficient(freqs, spectrum, band=FLICKER_BAND):
     return max(0.0, coefficient)
 
 
-def flicker_level(path_coefficients, path_currents, inverter_coefficient, cap, slow_current, stage):
+def flicker_level(path_coefficients, path_currents, inverter_coefficient, slope, stage):
     """h-1 of the fractional stage time.
 
     The path's excess is taken as one slow current error along the ramp, so
     its B / I^2 is averaged over points equal in time. The inverter's is a
-    trip-point error, turned into time by the slope at the onset.
+    trip-point error, turned into time by the node's slope over the
+    inverter's decision window.
     """
     if len(path_coefficients) != len(path_currents) or not path_currents:
         raise ModelError(f"{len(path_coefficients)} flicker fits against {len(path_currents)} currents")
     path = sum(coefficient / measure.positive(current, "a path current") ** 2
                for coefficient, current in zip(path_coefficients, path_currents)) / len(path_currents)
-    inverter = inverter_coefficient * (measure.positive(cap, "the node capacitance")
-                                       / (measure.positive(slow_current, "the slope current")
-                                          * measure.positive(stage, "the stage time"))) ** 2
+    inverter = inverter_coefficient / (measure.positive(slope, "the node's slope")
+                                       * measure.positive(stage, "the stage time")) ** 2
     return path + inverter
 
 
@@ -709,7 +709,7 @@ def noise_levels(bench, params, codes):
     folder = bench.folder / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        figures = jitter.run(folder, bench.header, bench.netlist, bench.vdd, codes)
+        figures = jitter.estimate(folder, bench.header, bench.netlist, bench.vdd, float(bench.temp), codes)
     except noise.MeasureError as error:
         raise ModelError(f"noise: {error}") from None
     if jitter.PATH_SWEEP[0] > FLICKER_BAND[0] or jitter.INVERTER_SWEEP[0] > FLICKER_BAND[0]:
@@ -728,8 +728,7 @@ def noise_levels(bench, params, codes):
     tc, rng, fc = codes
     temp = float(bench.temp)
     stage = stage_seconds(params, temp, bench.vdd, tc, rng, fc)
-    level = flicker_level(coefficients, path_currents, inverter, figures["cap_pf"] * 1e-12,
-                          figures["slow_current_na"] * 1e-9, stage)
+    level = flicker_level(coefficients, path_currents, inverter, figures["window_slope_v_s"], stage)
 
     # white part of the path, per stage, against the model's own stage time
     white_sigma = figures["white_ppm"] * 1e-6 * math.sqrt(STAGES) * figures["stage_time_ms"] * 1e-3 / stage
@@ -793,7 +792,8 @@ def shown(folder):
 
 
 def revision():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT, capture_output=True,
+                          text=True)
     return done.stdout.strip() if done.returncode == 0 else "outside git"
 
 

@@ -129,25 +129,36 @@ def window_integral(freqs, spectrum, duration, low, high, per_decade=400):
                             for frequency in grid])
 
 
-def flicker_variance(volts, currents, caps, freqs, excess, low, high):
+def flicker_variance(volts, currents, caps, freqs, excess, low, high, duration=None):
     """Stage-time variance from the noise above the white floor.
 
     Each voltage's excess is weighted by 1/I(V)^2 as in white_variance and
     averaged over the time spent there. The result is then treated as a
-    stationary spectrum seen through the window of one stage time. This is an
-    approximation for a spectrum that changes along the ramp. The integral
-    runs from low (set by the record length) to high, above which the excess
-    is taken as zero.
+    stationary spectrum seen through the window of one stage time, the ramp's
+    own unless duration is given. This is an approximation for a spectrum that
+    changes along the ramp. The integral runs from low (set by the record
+    length) to high, above which the excess is taken as zero.
     """
     volts, currents, caps, excess = ramp(volts, currents, caps, excess)
     positive(currents, "the charging current")
     positive(caps, "the node capacitance")
-    duration = stage_time(volts, currents, caps)
+    ramp_duration = stage_time(volts, currents, caps)
+    if duration is None:
+        duration = ramp_duration
+    elif finite(duration, "the stage time") <= 0:
+        raise MeasureError(f"the stage time must be positive, got {duration!r}")
     weighted = []
     for column in range(len(freqs)):
         weights = [row[column] / current ** 2 * cap / current for row, current, cap in zip(excess, currents, caps)]
-        weighted.append(trapezoid(volts, weights) / duration)
+        weighted.append(trapezoid(volts, weights) / ramp_duration)
     return window_integral(freqs, weighted, duration, low, high)
+
+
+def window_average(freqs, spectrum, duration, low, high):
+    """Variance of a noise averaged over duration: integral of S(f) sinc^2(pi f duration) df."""
+    if finite(duration, "the window") <= 0:
+        raise MeasureError(f"the window must be positive, got {duration!r}")
+    return window_integral(freqs, spectrum, duration, low, high) / duration ** 2
 
 
 def solve(matrix, vector):
@@ -187,39 +198,57 @@ def split_white(freqs, spectrum, top, decades=2):
     return white, [max(0.0, value - white - rising * frequency ** 2) for frequency, value in zip(freqs, spectrum)]
 
 
-def band_power(freqs, spectrum, low, high, per_decade=100):
-    """Integral of S(f) df from low to high."""
-    grid = log_grid(low, high, per_decade)
-    return trapezoid(grid, [spectrum_at(freqs, spectrum, frequency) for frequency in grid])
+# ------------------------------------------------------------------------------
+# Transient of one stage
+# ------------------------------------------------------------------------------
+
+def crossing(times, values, level, rising=True, after=None):
+    """Time of the first crossing of level after the time after, linear between samples, or None."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"{len(values)} values against {len(times)} times")
+    for t0, t1, y0, y1 in zip(times, times[1:], values, values[1:]):
+        if t1 <= t0:
+            raise MeasureError(f"time does not advance at {t0!r}")
+        if after is not None and t1 <= after:
+            continue
+        if (y0 < level <= y1) if rising else (y0 > level >= y1):
+            return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+    return None
+
+
+def stage_run(times, columns, dc_trip, vdd):
+    """Figures of one released stage from its transient.
+
+    columns: en, the node x and trip. The stage time runs from en to trip,
+    each through half the supply. The leakage ramp ends at the trip, where the
+    boost takes the node over, and the decision window runs from the node's
+    crossing of the DC trip point to the trip. dc_trip None leaves the window
+    out.
+    """
+    if len(columns) != 3:
+        raise MeasureError(f"a stage run needs 3 columns, got {len(columns)}")
+    enable, node, trip = columns
+    half = finite(vdd, "the supply") / 2
+    release = crossing(times, enable, half)
+    if release is None:
+        raise MeasureError("en never rises, so the stage was not released")
+    tripped = crossing(times, trip, half, after=release)
+    if tripped is None:
+        raise MeasureError(f"the stage did not trip within {times[-1] - release:.4g} s of its release")
+    end = interpolate(times, node, tripped)
+    figures = {"stage": tripped - release, "trip": tripped, "end_v": end}
+    if dc_trip is None:
+        return figures
+    dc_cross = crossing(times, node, finite(dc_trip, "the DC trip point"), after=release)
+    if dc_cross is None or dc_cross >= tripped:
+        raise MeasureError(f"the node does not pass the DC trip point {dc_trip:.4g} V before the trip")
+    figures.update(dc_cross=dc_cross, window_slope=(end - dc_trip) / (tripped - dc_cross))
+    return figures
 
 
 # ------------------------------------------------------------------------------
-# Threshold and period
+# Period
 # ------------------------------------------------------------------------------
-
-def first_rise(xs, ys, level):
-    """x where ys first rises through level, linear between samples."""
-    for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]):
-        if y0 < level <= y1:
-            return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
-    raise MeasureError(f"the sweep never rises through {level:g}")
-
-
-def slowest_point(volts, currents):
-    """Index of the smallest charging current, where regeneration sets in."""
-    volts, currents = ramp(volts, currents)
-    positive(currents, "the charging current")
-    index = min(range(len(currents)), key=lambda position: currents[position])
-    return volts[index], currents[index]
-
-
-def inverter_variance(noise_rms, cap, current):
-    """Trip-point noise turned into time through the node slope I/C."""
-    for value, what in ((noise_rms, "the inverter noise"), (cap, "the node capacitance"), (current, "the slope current")):
-        if finite(value, what) <= 0:
-            raise MeasureError(f"{what} must be positive, got {value!r}")
-    return (noise_rms * cap / current) ** 2
-
 
 def period_ppm(stage_variance, duration, stages=STAGES):
     """RMS period jitter in ppm, stages adding in power."""

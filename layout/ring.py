@@ -328,6 +328,9 @@ class Block:
 # Shared bias and range decoder
 # ------------------------------------------------------------------------------
 
+# threshold inverter and reference slices
+SLICES = 16
+
 BUS = ["vss", "vdd", "bias"] + [f"tc{bit}" for bit in range(4)] + \
       [f"selb{index}" for index in range(8)] + [f"fc{bit}" for bit in range(7)]
 
@@ -335,8 +338,8 @@ BUS = ["vss", "vdd", "bias"] + [f"tc{bit}" for bit in range(4)] + \
 def shared_rows():
     true = {0: "rng0", 1: "rng1", 2: "rng2"}
     false = {0: "r0b", 1: "r1b", 2: "r2b"}
-    n_row, p_row = [T("n", 0.84, 2, "lift", "lift", "vss")], \
-                   [T("p", 0.84, 2, "bias", "bias", "vdd")]
+    n_row = [T("n", 0.84, 2, "lift", "lift", "vss") for _ in range(SLICES)]
+    p_row = [T("p", 0.84, 2, "bias", "bias", "vdd") for _ in range(SLICES)]
     for bit in range(3):
         n_row.append(T("n", 0.42, 0.5, false[bit], true[bit], "vss"))
         p_row.append(T("p", 0.42, 0.5, false[bit], true[bit], "vdd"))
@@ -346,7 +349,7 @@ def shared_rows():
         n_row += [T("n", 0.42, 0.5, y, a, f"d{index}n1"), T("n", 0.42, 0.5, f"d{index}n1", b, f"d{index}n2"),
                   T("n", 0.42, 0.5, f"d{index}n2", c, "vss")]
         p_row += [T("p", 0.42, 0.5, y, net, "vdd") for net in (a, b, c)]
-    native_row = [T("nvt", 0.42, 0.9, "bias", "vss", "lift", fingers=3)]
+    native_row = [T("nvt", 0.42, 0.9, "bias", "vss", "lift", fingers=3) for _ in range(SLICES)]
     return [("n", n_row), ("nvt", native_row), ("p", p_row)]
 
 
@@ -368,7 +371,6 @@ def stage_rows():
     n_row += [T("n", 0.42, 1, "nbias", "nbias", "vss"), T("n", 0.42, 1, "trip_a", "nbias", "vss"),
               T("n", 0.42, 0.5, "trip_a", "o1", "clr"), T("n", 0.42, 1, "trip_b", "trip_a", "vss"),
               T("n", 0.42, 1, "trip", "nbias", "vss"), T("n", 0.42, 0.5, "trip", "trip_b", "dclr"),
-              T("n", 2.2, 1, "deg", "deg", "vss"), T("n", 2.2, 1, "o1", "x", "deg"),
               T("n", 0.42, 1, "x", "enb", "vss")]
     n_row += [T("n", 0.42, 1, f"t{bit}", f"tc{bit}", "x") for bit in range(4)]
     p_row = [T("p", 0.42, 0.5, "enb", "en", "vdd"), T("p", 0.42, 1, "rail", "enb", "vdd")]
@@ -376,9 +378,14 @@ def stage_rows():
     p_row += [T("p", 0.84, 2, "nbias", "bias", "vdd"), T("p", 0.84, 2, "trip_b", "bias", "vdd"),
               T("p", 0.42, 0.5, "rtn", "en", "vdd"), T("p", 0.42, 0.5, "trip_b", "trip_a", "rtn"),
               T("p", 0.84, 0.5, "trip", "trip_b", "vdd"), T("p", 0.84, 2, "trip_a", "o1", "vdd"),
-              T("p", 0.84, 2, "o1", "bias", "vdd"), T("p", 0.42, 0.5, "rst", "en", "vdd"),
+              T("p", 0.42, 0.5, "rst", "en", "vdd"),
               T("p", 0.42, 0.5, "o1", "x", "rst"), T("p", 0.42, 1, "bst", "enb", "vdd"),
               T("p", 0.42, 1, "x", "trip_b", "bst")]
+    # threshold inverter slices, input beside its diode
+    slice_row = []
+    for _ in range(SLICES):
+        slice_row += [T("n", 2.2, 1, "deg", "deg", "vss"), T("n", 2.2, 1, "o1", "x", "deg")]
+    load_row = [T("p", 0.84, 2, "o1", "bias", "vdd") for _ in range(SLICES)]
     # TC segments, unit copies between dummies
     tc_row = [T("p", 0.84, 0.15, "vdd", "vdd", "vdd")]
     for bit in range(4):
@@ -394,7 +401,8 @@ def stage_rows():
     big = [CAP(CAP_SIDES[6], "x", "b6"), CAP(CAP_SIDES[5], "x", "b5")]
     small = [CAP(CAP_SIDES[4], "x", "b4"), CAP(CAP_SIDES[3], "x", "b3"), CAP(CAP_BASE, "x", "vss"),
              CAP(CAP_SIDES[2], "x", "b2"), CAP(CAP_SIDES[1], "x", "b1"), CAP(CAP_SIDES[0], "x", "b0")]
-    return [("n", n_row), ("p", p_row), ("p", tc_row), ("nvt", native_row), ("cap", small), ("cap", big)]
+    return [("n", n_row), ("n", slice_row), ("p", load_row), ("p", p_row), ("p", tc_row), ("nvt", native_row),
+            ("cap", small), ("cap", big)]
 
 
 # ------------------------------------------------------------------------------

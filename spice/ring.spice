@@ -71,8 +71,8 @@ xr7 top7 selb7 rail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 
 * native stacks
 * Each weight was read off one-stage charge times at fc 127 at every process
-* corner. Period at fc 127, tc 0, with the present array (ms): range 0 12.5 at
-* sf, range 2 11.6 at tt, range 5 12.0 at fs.
+* corner. Period at fc 127, tc 0, with the present array (ms): range 0 11.9 at
+* sf, range 2 11.2 at tt, range 5 11.6 at fs.
 xg0 top0 x vss ring_native_longest w=0.5
 xg1 top1 x vss ring_native_long    w=0.59
 xg2 top2 x vss ring_native         w=0.51
@@ -138,11 +138,26 @@ xdis x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * tracks process (0.34 V at tt and 0.28 V at ss, 27 C, unit bench on the
 * extracted ring). One diode instead of two lowers the trip point, so the native's
 * source is lifted less and its current rises less with temperature.
-* load: the bias diode's size, for a 1:1 copy and a quarter of its flicker noise
-xload  o1   bias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 2.2 um: two drops make 0.34 V at the mirrored current
-xin    o1   x    deg  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xdeg   deg  deg  vss  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
+* Sixteen slices in parallel. The shot and flicker noise of a few pA, averaged
+* over the time the inverter takes to decide, set the trip time's jitter, so
+* the slices carry 16 times the reference's unit current at the same current
+* density and trip point (failures 50).
+xth0   vdd vss bias x o1 deg ring_threshold
+xth1   vdd vss bias x o1 deg ring_threshold
+xth2   vdd vss bias x o1 deg ring_threshold
+xth3   vdd vss bias x o1 deg ring_threshold
+xth4   vdd vss bias x o1 deg ring_threshold
+xth5   vdd vss bias x o1 deg ring_threshold
+xth6   vdd vss bias x o1 deg ring_threshold
+xth7   vdd vss bias x o1 deg ring_threshold
+xth8   vdd vss bias x o1 deg ring_threshold
+xth9   vdd vss bias x o1 deg ring_threshold
+xth10  vdd vss bias x o1 deg ring_threshold
+xth11  vdd vss bias x o1 deg ring_threshold
+xth12  vdd vss bias x o1 deg ring_threshold
+xth13  vdd vss bias x o1 deg ring_threshold
+xth14  vdd vss bias x o1 deg ring_threshold
+xth15  vdd vss bias x o1 deg ring_threshold
 
 * inverter reset while held
 * The pA load alone would take milliseconds to pull o1 back up. The reset
@@ -194,20 +209,56 @@ xde  dclr   enb    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.1
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
+* Threshold inverter slice
+* ------------------------------------------------------------------------------
+* Copies, not wider devices: a wider device falls in another of the model's
+* width bins and moves the trip point.
+
+.subckt ring_threshold vdd vss bias x o1 deg
+* load: the bias diode's size, for a 1:1 copy of one reference slice
+xload  o1   bias vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2.2 um: two drops make 0.34 V at the mirrored current
+xin    o1   x    deg  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xdeg   deg  deg  vss  vss sky130_fd_pr__nfet_01v8 w=2.2  l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98
+.ends ring_threshold
+
+* ------------------------------------------------------------------------------
 * Trip-point reference, shared by the five stages
 * ------------------------------------------------------------------------------
 * A native stack with its gate at vss, lifted by one NMOS diode, sinks a few pA
-* from a PMOS diode. The stages mirror it 1:1. Both diodes, and every device
-* that copies the bias, are 0.84 by 2 um: four times the minimum area, as
-* their flicker noise set the threshold inverter's jitter (failures 35).
+* from a PMOS diode in each slice. The stages mirror one slice 1:1, and their
+* threshold inverters all sixteen. Both diodes, and every device that copies
+* the bias, are 0.84 by 2 um: four times the minimum area, as their flicker
+* noise set the threshold inverter's jitter (failures 35). Sixteen slices keep
+* the inverters' 16:1 mirror from multiplying the reference's own noise by 16
+* (failures 50).
 
 .subckt ring_bias vdd vss bias
+xb0   vdd vss bias lift ring_reference
+xb1   vdd vss bias lift ring_reference
+xb2   vdd vss bias lift ring_reference
+xb3   vdd vss bias lift ring_reference
+xb4   vdd vss bias lift ring_reference
+xb5   vdd vss bias lift ring_reference
+xb6   vdd vss bias lift ring_reference
+xb7   vdd vss bias lift ring_reference
+xb8   vdd vss bias lift ring_reference
+xb9   vdd vss bias lift ring_reference
+xb10  vdd vss bias lift ring_reference
+xb11  vdd vss bias lift ring_reference
+xb12  vdd vss bias lift ring_reference
+xb13  vdd vss bias lift ring_reference
+xb14  vdd vss bias lift ring_reference
+xb15  vdd vss bias lift ring_reference
+.ends ring_bias
+
+.subckt ring_reference vdd vss bias lift
 xdiode bias bias vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xref1  bias vss  ref1 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xref2  ref1 vss  ref2 vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xref3  ref2 vss  lift vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlift  lift lift vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends ring_bias
+.ends ring_reference
 
 * ------------------------------------------------------------------------------
 * Range decoder, shared by the five stages

@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import jitter  # noqa: E402
 import noise  # noqa: E402
 from noise import ELECTRON, MeasureError  # noqa: E402
 
@@ -133,28 +134,87 @@ def test_white_floor_survives_a_rising_switch_noise():
 
 
 # ------------------------------------------------------------------------------
-# Threshold, slope and period
+# Decision window and transient
 # ------------------------------------------------------------------------------
 
-def test_inverter_noise_through_the_slope():
-    assert noise.inverter_variance(1e-3, 2e-12, 1e-9) == approx((2e-6) ** 2, rel=1e-12)
+def test_window_average_of_a_flat_spectrum():
+    # white noise averaged over tau has variance S / (2 tau)
+    freqs = noise.log_grid(1e-5, 1e8, 10)
+    for tau in (1e-3, 1e-4):
+        assert noise.window_average(freqs, [1e-10] * len(freqs), tau, 1e-5, 1e8) == approx(1e-10 / (2 * tau), rel=2e-3)
+
+
+def test_window_average_of_one_over_f():
+    # for A / f the average over tau is A (ln(1 / (pi f0 tau)) + 3/2 - gamma - ln 2)
+    freqs = noise.log_grid(1e-5, 1e8, 10)
+    for tau in (1e-3, 1e-4):
+        expected = 1e-9 * (math.log(1 / (math.pi * 0.1 * tau)) + 1.5 - EULER - math.log(2))
+        assert noise.window_average(freqs, [1e-9 / frequency for frequency in freqs], tau, 0.1, 1e8) == approx(expected, rel=5e-3)
+
+
+def test_flicker_window_follows_the_stage_time_given():
+    volts, currents = linear_ramp(1e-9, 1e-9, count=11)
+    caps = [2e-12] * len(volts)
+    freqs = noise.log_grid(1e-2, 1e5, 10)
+    excess = [[1e-8 * current ** 2 / frequency for frequency in freqs] for current in currents]
+    own = noise.flicker_variance(volts, currents, caps, freqs, excess, 0.1, 1e4)
+    longer = noise.flicker_variance(volts, currents, caps, freqs, excess, 0.1, 1e4, duration=3.2e-3)
+    direct = 1e-8 * noise.window_integral(freqs, [1 / frequency for frequency in freqs], 3.2e-3, 0.1, 1e4)
+    assert longer == approx(direct, rel=1e-6)
+    assert longer > 3 * own
+    with pytest.raises(MeasureError, match="positive"):
+        noise.flicker_variance(volts, currents, caps, freqs, excess, 0.1, 1e4, duration=-1e-3)
+
+
+def stage_columns(trip_at=2.01e-3, end=0.5, count=2001, trips=1):
+    # en rises at 10 us, the node ramps to end at 2.01 ms, trip rises there
+    times = [2.2e-3 * index / (count - 1) for index in range(count)]
+    enable = [0.0 if time < 10e-6 else 1.8 for time in times]
+    node = [max(0.0, min(end, end * (time - 10e-6) / 2e-3)) for time in times]
+    trip = [1.8 if any(at <= time < at + 5e-5 for at in (trip_at, trip_at - 1e-3)[:trips]) else 0.0 for time in times]
+    return times, [enable, node, trip]
+
+
+def test_stage_run_known_window():
+    times, columns = stage_columns()
+    figures = noise.stage_run(times, columns, 0.3, 1.8)
+    assert figures["stage"] == approx(2.0e-3, rel=2e-3)
+    assert figures["end_v"] == approx(0.5, rel=1e-3)
+    assert figures["dc_cross"] == approx(1.21e-3, rel=2e-3)
+    assert figures["window_slope"] == approx(250, rel=1e-2)
+    assert "dc_cross" not in noise.stage_run(times, columns, None, 1.8)
+
+
+def test_stage_run_takes_the_first_trip():
+    times, columns = stage_columns(trips=2)
+    assert noise.stage_run(times, columns, 0.1, 1.8)["stage"] == approx(1.0e-3, rel=3e-3)
+
+
+def test_stage_run_without_a_trip_or_a_release_fails():
+    times, (enable, node, trip) = stage_columns()
+    with pytest.raises(MeasureError, match="did not trip"):
+        noise.stage_run(times, [enable, node, [0.0] * len(times)], 0.3, 1.8)
+    with pytest.raises(MeasureError, match="not released"):
+        noise.stage_run(times, [[0.0] * len(times), node, trip], 0.3, 1.8)
+    with pytest.raises(MeasureError, match="DC trip point"):
+        noise.stage_run(times, [enable, node, trip], 0.6, 1.8)
+    with pytest.raises(MeasureError, match="3 columns"):
+        noise.stage_run(times, [enable, node], 0.3, 1.8)
+
+
+def test_crossing_in_both_directions():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert noise.crossing(times, values, 0.5) == approx(0.5)
+    assert noise.crossing(times, values, 0.5, rising=False) == approx(1.5)
+    assert noise.crossing(times, values, 0.5, after=1.0) == approx(2.5)
+    assert noise.crossing(times, values, 2.0) is None
+    with pytest.raises(MeasureError, match="advance"):
+        noise.crossing([0.0, 1.0, 1.0], [0.0, 0.2, 1.0], 0.5)
+
+
+def test_period_from_stage_variance():
     assert noise.period_ppm((2e-6) ** 2, 2e-3) == approx(1e6 * math.sqrt(5) * 2e-6 / 1e-2, rel=1e-12)
-
-
-def test_first_rise_takes_the_first_of_two():
-    volts = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
-    assert noise.first_rise(volts, [0, 0, 1.8, 0, 1.8, 1.8], 0.9) == approx(0.15)
-    assert noise.first_rise(volts, [0, 0, 0, 0, 1.8, 0], 0.9) == approx(0.35)
-    with pytest.raises(MeasureError, match="never rises"):
-        noise.first_rise(volts, [1.8, 1.8, 0, 0, 0, 0], 0.9)
-
-
-def test_slowest_point_in_both_orders():
-    volts = [0.1, 0.2, 0.3]
-    assert noise.slowest_point(volts, [3e-9, 1e-9, 2e-9]) == (0.2, 1e-9)
-    assert noise.slowest_point(volts, [1e-9, 3e-9, 2e-9]) == (0.1, 1e-9)
-    assert noise.slowest_point(volts, [3e-9, 2e-9, 1e-9]) == (0.3, 1e-9)
-    assert noise.slowest_point(volts[::-1], [3e-9, 2e-9, 1e-9]) == (0.1, 1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -219,6 +279,40 @@ def test_log_grid_ends_exactly_on_its_bounds():
     assert all(low < high for low, high in zip(grid, grid[1:]))
 
 
-def test_band_power_up_to_the_sweep_end():
-    freqs = noise.log_grid(1e-5, 1e8, 10)
-    assert noise.band_power(freqs, [1.0] * len(freqs), 1e-5, 1e8) == pytest.approx(1e8, rel=1e-3)
+# ------------------------------------------------------------------------------
+# Trimmed codes
+# ------------------------------------------------------------------------------
+
+def test_trimmed_codes_of_every_process():
+    for process in ("tt", "ss", "ff", "sf", "fs"):
+        tc, rng, fc = jitter.trimmed_codes(process)
+        assert 0 <= tc < 16 and 0 <= rng < 8 and 0 <= fc < 128
+
+
+def test_trimmed_codes_bad_table_fails(tmp_path):
+    garbled = CASES / "trimmed_codes_garbled.toml"
+    with pytest.raises(MeasureError, match="rng must be a 3-bit code"):
+        jitter.trimmed_codes("tt", garbled)
+    with pytest.raises(MeasureError, match="fc must be a 7-bit code"):
+        jitter.trimmed_codes("ss", garbled)
+    with pytest.raises(MeasureError, match="fc must be a 7-bit code, not None"):
+        jitter.trimmed_codes("ff", garbled)
+    with pytest.raises(MeasureError, match="no codes for process 'nokit'"):
+        jitter.trimmed_codes("nokit", garbled)
+    with pytest.raises(MeasureError):
+        jitter.trimmed_codes("tt", CASES / "trimmed_codes_broken.toml")
+    with pytest.raises(MeasureError):
+        jitter.trimmed_codes("tt", tmp_path / "missing.toml")
+
+
+def test_command_fails_without_its_process(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    environment.pop("SIGNOFF_PROCESS", None)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "jitter.py")], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_PROCESS" in done.stderr
+    assert "period_ppm" not in done.stdout

@@ -186,9 +186,13 @@ def test_flicker_sweep_that_starts_too_high_fails():
 
 
 def test_flicker_level_adds_path_and_inverter():
-    # path: B / I^2 = 1e-9 at both points; inverter: 1e-10 V^2 * (1e-12 / (1e-9 * 1e-3))^2 = 1e-10
-    level = model.flicker_level([4e-27, 1e-27], [2e-9, 1e-9], 1e-10, 1e-12, 1e-9, 1e-3)
+    # path: B / I^2 = 1e-9 at both points; inverter: 1e-10 V^2 / (1000 V/s * 1e-3 s)^2 = 1e-10
+    level = model.flicker_level([4e-27, 1e-27], [2e-9, 1e-9], 1e-10, 1000.0, 1e-3)
     assert level == pytest.approx(1e-9 + 1e-10, rel=1e-9)
+    # half the slope, four times the inverter's share
+    assert model.flicker_level([4e-27, 1e-27], [2e-9, 1e-9], 1e-10, 500.0, 1e-3) == pytest.approx(1e-9 + 4e-10, rel=1e-9)
+    with pytest.raises(model.measure.MeasureError, match="slope must be positive"):
+        model.flicker_level([4e-27, 1e-27], [2e-9, 1e-9], 1e-10, -1000.0, 1e-3)
 
 
 def test_allan_floor_known_answer():
