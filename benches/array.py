@@ -38,6 +38,10 @@ def deck(header, netlist, vdd):
     # path's conductance (a few nS) is far below the array's admittance at 10 kHz.
     lines += [f"vnode {node} 0 dc {NODE_VOLTS:g} ac 1", "", ".control", "set num_threads=1"]
 
+    # Each AC point keeps only the node's current. With every node vector kept,
+    # 128 points of the extracted ring reach ngspice's 4 GB data limit.
+    lines += ["save i(vnode)"]
+
     # one AC point a code
     for code in CODES:
         lines += box.set_codes({"tc": 0, "rng": RANGE_CODE, "fc": code}, vdd)
