@@ -115,11 +115,11 @@ fs       fs       1.80 V  27 C  typical
 4. Characteristics
 ==================
 
-Every figure below comes from one clean-clone CI run on commit 79a38c7 of
-2026-12-24 on two cores (``taskset -c 0,1 bash .ci/run``, signoff run of kind
-models, which judged every row and planted fault). ``make release`` on the
-same commit, on eight cores, and the all-core clean-clone CI run on commit
-13fa10d (2026-12-25) gave the same figures. Extracted means that the
+Every figure below comes from one clean-clone CI run on commit c28ed37 of
+2026-12-25 on two cores (``taskset -c 0,1 bash .ci/run``, signoff run of kind
+models, which judged every row and planted fault). ``signoff sim`` of each
+bench at every corner on the same ring gave the same figures, and the unit
+bench's table in section 4.1 comes from such a run. Extracted means that the
 ring is Magic's extraction of layout/ring.py and that the handoff, start-up
 and output buffer are their schematics, as only the ring is drawn; signoff
 prints such rows as met on the schematic, since part of the netlist is a
@@ -148,7 +148,7 @@ trims.
      - View
    * - function_typical
      - at most 4 %
-     - 0.300
+     - 0.436
      -
      -
      -
@@ -156,15 +156,15 @@ trims.
      - extracted
    * - period_trimmed
      - at most 4 %
-     - 0.300
-     - 0.010
-     - 0.087
-     - 0.006
-     - 0.351
+     - 0.436
+     - 0.432
+     - 0.277
+     - 0.131
+     - 0.514
      - extracted
    * - core_current
      - at most 10 nA
-     - 3.72
+     - 4.79
      -
      -
      -
@@ -172,43 +172,43 @@ trims.
      - extracted
    * - drift (**not met**, out of reach)
      - at most 1500 ppm/C
-     - 40,904
-     - 42,065
-     - 30,807
-     - 24,685
-     - 48,313
+     - 38,072
+     - 45,844
+     - 28,580
+     - 22,820
+     - 46,527
      - extracted
    * - drift_stretch (not met)
      - at most 700 ppm/C (stretch)
-     - 40,904
-     - 42,065
-     - 30,807
-     - 24,685
-     - 48,313
+     - 38,072
+     - 45,844
+     - 28,580
+     - 22,820
+     - 46,527
      - extracted
    * - supply_change
      - at most 12 %
-     - 0.399
-     - 0.285
-     - 0.077
-     - 0.042
-     - 0.429
+     - 0.840
+     - 1.000
+     - 0.357
+     - 0.272
+     - 0.947
      - extracted
    * - charge_per_cycle
      - at least 300 fC
-     - 5,634
-     - 6,097
-     - 3,261
-     - 7,232
-     - 4,661
+     - 7,489
+     - 2,904
+     - 3,806
+     - 8,144
+     - 6,418
      - extracted
    * - array_span
      - at least 8
-     - 12.07
-     - 12.46
-     - 11.72
-     - 12.13
-     - 12.10
+     - 11.51
+     - 11.92
+     - 10.98
+     - 11.56
+     - 11.53
      - extracted
    * - startup_one_hot
      - exactly 1 stage
@@ -220,31 +220,31 @@ trims.
      - extracted
    * - startup_first_tick
      - at most 2 periods
-     - 0.82
-     - 0.64
-     - 1.27
-     - 0.87
-     - 0.82
+     - 0.68
+     - 0.60
+     - 1.45
+     - 0.95
+     - 0.70
      - extracted
    * - jitter
      - at most 500 ppm (estimate)
-     - 381
-     - 443
-     - 416
-     - 356
-     - 204
+     - 387
+     - 362
+     - 275
+     - 284
+     - 234
      - extracted
    * - jitter_stretch (not met)
      - at most 200 ppm (stretch, estimate)
-     - 381
-     - 443
-     - 416
-     - 356
-     - 204
+     - 387
+     - 362
+     - 275
+     - 284
+     - 234
      - extracted
    * - stage_mismatch
      - reported (stretch), sigma/mean
-     - 11.1 % (20 samples)
+     - 15.3 % (20 samples)
      -
      -
      -
@@ -252,11 +252,11 @@ trims.
      - extracted
    * - model_agreement
      - at most 3 %
-     - 1.05
-     - 0.82
-     - 1.79
-     - 0.93
-     - 0.65
+     - 0.88
+     - 0.57
+     - 0.97
+     - 0.68
+     - 0.34
      - model against extracted
    * - logic_bench
      - 0 failures
@@ -300,19 +300,19 @@ trims.
      - routed engine, fast
    * - trip_supply_slope
      - within 0.08 V/V (own row)
-     - -0.000
-     - -0.029
+     - -0.028
+     - -0.001
      - -0.000
      - -0.000
      - -0.000
      - extracted
    * - array_dnl
      - at most 1 LSB (own row)
-     - 0.56
-     - 0.40
-     - 0.76
-     - 0.56
-     - 0.56
+     - 0.57
+     - 0.41
+     - 0.75
+     - 0.57
+     - 0.57
      - extracted
 
 The drift row is not met, and the locked limits mark it out of reach with its
@@ -322,17 +322,20 @@ no TC ratio of the specified charging path can flatten the period. The three
 recorded attempts were the specified sum at the flattest TC code, a trip point
 lowered from 0.70 to 0.35 V, and a trip point that rises with temperature. The
 second gave the best figure and was kept. The TC sweep picks code 0 at every
-corner, and the period falls from about 31 ms at 0 C to about 2.6 ms at 70 C at
+corner, and the period falls from about 30 ms at 0 C to about 2.8 ms at 70 C at
 tt (section 8). The stretch rows of drift and jitter are not met and gate
 nothing.
 
-The jitter figures are estimates from .noise of the charging node and of the
-threshold inverter, referred through the ramp's slope, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+The jitter figures are estimates, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The jitter bench runs each
+corner at the codes that the trim bench chose at its process
+(benches/trimmed_codes.toml), at the corner's own supply and temperature, and
+assumes a record of 1000 periods, so its flicker integrals start at
+1 / (1000 periods). Section 4.4 gives the method and its parts.
 
 The trim engine searched at every corner in 12 periods and raised no fail. It
-chose tc 0 at every corner, and rng and fc of 2 and 71 at tt, 4 and 65 at
-ss_cold, 0 and 39 at ff_hot, 0 and 86 at sf, and 5 and 50 at fs. The flow's
+chose tc 0 at every corner, and rng and fc of 2 and 109 at tt, 3 and 34 at
+ss_cold, 0 and 50 at ff_hot, 0 and 103 at sf, and 5 and 101 at fs. The flow's
 worst setup path is the crossing from the reference domain into the
 tick-clocked code register, which flow/trim_engine.sdc bounds at 20 ns; the
 reference clock itself runs at 10 kHz.
@@ -341,7 +344,7 @@ reference clock itself runs at 10 kHz.
 -----------------
 
 The table below was recorded from ``signoff sim -j 5 signoff/timer.toml unit``
-at every corner on commit 6054dca (extracted ring, the same figures that
+at every corner on commit 66a9a54 (extracted ring, the same figures that
 ``make unit-corners`` prints). Stage 0 runs at range 3 and fc 64. I(0) and
 I(Vtrip) are read at 0 and 90 % of the trip point at each corner's 27 C
 sweep point, and the stage times at each corner's own temperature and
@@ -357,38 +360,38 @@ supply.
      - Stage time, TC 0 / 15 (ms)
      - A branch falls with temperature
    * - tt
-     - 0.337 / 0.342 / 0.353
+     - 0.342 / 0.342 / 0.352
      - 23.8 / 27.3
      - 5.25 / 7.09
-     - 1.20 / 0.955
+     - 0.889 / 0.707
      - no
    * - ss_cold
-     - 0.262 / 0.277 / 0.282
+     - 0.277 / 0.277 / 0.282
      - 7.03 / 7.32
      - 1.65 / 1.82
-     - 14.5 / 14.1
+     - 9.87 / 9.70
      - no
    * - ff_hot
-     - 0.397 / 0.402 / 0.408
+     - 0.397 / 0.402 / 0.407
      - 66.3 / 103.8
      - 14.9 / 32.3
-     - 0.132 / 0.033
+     - 0.106 / 0.028
      - no
    * - sf
-     - 0.422 / 0.428 / 0.433
-     - 124.8 / 125.1
+     - 0.422 / 0.427 / 0.432
+     - 125.0 / 125.1
      - 30.2 / 30.3
-     - 0.220 / 0.214
+     - 0.169 / 0.173
      - no
    * - fs
-     - 0.227 / 0.257 / 0.267
+     - 0.262 / 0.262 / 0.267
      - 2.68 / 24.5
-     - 0.65 / 15.5
-     - 8.20 / 0.662
+     - 0.63 / 15.3
+     - 5.99 / 0.497
      - no
 
-At 90 % of the trip point, from 0 to 70 C, the native branch rises 7.6 times
-at tt (2.09 to 15.9 nA) and the PMOS branch 92 times (0.24 to 21.7 nA). No
+At 90 % of the trip point, from 0 to 70 C, the native branch rises 7.8 times
+at tt (2.04 to 15.9 nA) and the PMOS branch 93 times (0.23 to 21.7 nA). No
 branch falls with temperature at any corner, which is why the drift row is out
 of reach.
 
@@ -396,33 +399,66 @@ of reach.
 -----------------------------------
 
 The stage bench's 20 samples at tt gave a charge-time sigma over mean of
-11.1 % on the extracted ring in the CI run of section 4. Three sigma is about
-33 %. The ring's period is the sum of five stage times, so stage-to-stage
+15.3 % on the extracted ring in the run of section 4. Three sigma is about
+46 %. The ring's period is the sum of five stage times, so stage-to-stage
 mismatch averages down, and what remains is trimmed as one period. Each range
 step is 1.4 to 2.9 times in period at tt, and fc 32 to 127 covers 3.4 to 1, so
-a period that is 33 % long or short still lands in the array one range away.
+a period that is 46 % long or short still lands in the array one range away.
 
 4.3 Corner crossings
 --------------------
 
 The crossings that the specification's ranges allow were run outside CI with
-``make crossings`` (benches/crossings.toml, extracted ring with the larger
-bias devices of failures 35, recorded with commit bd460aa): the array bench, the shortest of the ring, and
-the start-up bench, the shortest of the handoff, start-up and output buffer.
-ss at 0 C and 1.71 V is the ss_cold corner, which CI runs. The table below
-gives the results.
+``make crossings`` (benches/crossings.toml, extracted ring, recorded on commit
+c28ed37): the array bench, the shortest of the ring, and the start-up bench,
+the shortest of the handoff, start-up and output buffer. ss at 0 C and 1.71 V
+is the ss_cold corner, which CI runs. The table below gives the results.
 
 ==================================  ==========  ======================================
 Crossing                            Array span  Start-up: charging stages, first tick
 ==================================  ==========  ======================================
-ff, 70 C, 1.71 V                    11.72       1, 1.31 periods
-ss, 0 C, 1.71 V, res and cap low    11.75       1, 0.64 periods
-ff, 70 C, 1.89 V, res and cap high  12.43       1, 1.32 periods
+ff, 70 C, 1.71 V                    10.98       1, 1.49 periods
+ss, 0 C, 1.71 V, res and cap low    11.17       1, 0.60 periods
+ff, 70 C, 1.89 V, res and cap high  11.75       1, 1.51 periods
 ==================================  ==========  ======================================
 
 At ss with the passives low the start-up bench first lost a handoff with
 chgtol 1e-16. The cause was numerical, and chgtol is now 1e-17 (failures 31
 and 34). The trim, current and jitter benches were not run at the crossings.
+
+4.4 Jitter estimate
+-------------------
+
+A transient of stage 0, released from its held state at the trimmed codes,
+gives the stage time, the node's voltage at the trip and the threshold
+inverter's decision window, which runs from the node's crossing of the DC
+trip point to the trip. The charging path's current noise comes from .noise
+at 16 node voltages along the ramp up to the trip, with the inverter's output
+held high so that the boost stays off. A noise charge at node voltage V moves
+the trip by dq / I(V), so the white part is the integral of S C dV / (2 I^3)
+and the flicker part is seen through the window of one stage time. The
+inverter's input noise comes from .noise at its DC trip point, is averaged
+over the decision window (the integral of S(f) sinc^2(pi f tau)) and is
+turned into time by the node's mean slope in the window. The five stages add
+in power. The table below gives the parts at each corner (extracted, from
+the run of section 4).
+
+=======  =========  =========  =======  ==========  ========  ===========  =====  =======  ========  ======
+Corner   rng, fc    Stage      DC trip  Node at     Window    Slope in     Path   Path     Inverter  Period
+                    time (ms)  (V)      trip (V)    (ms)      window       white  flicker  (ppm)     (ppm)
+                                                              (V/s)        (ppm)  (ppm)
+=======  =========  =========  =======  ==========  ========  ===========  =====  =======  ========  ======
+tt       2, 109     2.011      0.348    0.424       0.737     103          73     318      208       387
+ss_cold  3, 34      6.860      0.281    0.424       4.473     32           124    328      87        362
+ff_hot   0, 50      0.732      0.413    0.445       0.088     367          78     96       246       275
+sf       0, 103     2.004      0.429    0.464       0.296     119          54     109      257       284
+fs       5, 101     1.994      0.266    0.421       1.241     125          74     186      121       234
+=======  =========  =========  =======  ==========  ========  ===========  =====  =======  ========  ======
+
+Sixteen slices of the threshold inverter carry 16 times the reference's unit
+current at the same trip point, so the decision takes 0.09 to 4.5 ms and the
+inverter's part is 87 to 257 ppm. The charging path's flicker noise, from the
+native stacks, is the larger part at tt and ss_cold.
 
 5. Trim procedure
 =================
@@ -454,10 +490,8 @@ A search takes at most 12 ring periods: the wait for the first tick, three
 range trials, seven fine trials and the closing period. The chosen tc, rng
 and fc are then fused. ``make production-trim`` runs these steps at every
 process corner with benches/production.py, which uses the trim bench's own
-functions, and writes the table below. The table was made with the earlier
-engine, which let one period pass after each code change and counted the
-next (24 periods a search), and has not been rerun with the present one; the
-trim bench's searches in CI give the present engine's codes (section 4).
+functions, and writes the table below. It chose the same codes as the trim
+bench's searches in the CI run of section 4.
 
 .. include:: production_trim.rst
 
@@ -513,17 +547,17 @@ the CI run of section 4).
 =======  ===========  =============  ==============  ==============================
 Corner   Error (%)    tc 15 (%)      t_rest (ms)     Codes (rng, fc, second fc)
 =======  ===========  =============  ==============  ==============================
-tt       1.05         -0.86          1.16            2, 72, 32
-ss_cold  0.82         -0.69          1.50            4, 66, 26
-ff_hot   1.79         -1.29          0.75            0, 40, 80
-sf       0.93         -0.67          0.59            0, 87, 47
-fs       0.65         -0.65          1.62            5, 51, 91
+tt       0.88         -0.53          0.78            2, 109, 69
+ss_cold  0.57         -0.16          1.14            4, 116, 76
+ff_hot   0.97         -0.86          0.45            0, 51, 91
+sf       0.68         -0.40          0.35            0, 103, 63
+fs       0.34         -0.34          1.29            5, 102, 62
 =======  ===========  =============  ==============  ==============================
 
 The Allan deviation of the model's tick period at tt, 27 C and 1.8 V, with the
-temperature held, is 305 to 353 ppm from 1 s to 1 hour over a 10 h record
+temperature held, is 293 to 339 ppm from 1 s to 1 hour over a 10 h record
 (``make allan``, model figure, doc/allan.rst). The fitted flicker part sets
-every point, and the white part alone would give 3.7 ppm at 1 s. A real part
+every point, and the white part alone would give 7.3 ppm at 1 s. A real part
 is not held at one temperature, and 1 mK moves its period by 25 to 49 ppm.
 
 7. Area
@@ -531,10 +565,11 @@ is not held at one temperature, and 1 mK moves its period by 25 to 49 ppm.
 
 The ring is drawn by layout/ring.py with klayout.db from the kit's layers. Its
 five stages are matched and placed in one orientation, and each binary weight
-is one sized cap_mim_m3_1. The drawn size printed by ``make layout`` is 781.8 by
-200.8 um (one stage 144.3 by 201.1 um), and signoff/ring.toml reports
-ring.area_um2 as 157,020 um2 in the clean-clone CI run on commit 305ac83,
-DRC and LVS clean. The handoff, start-up block, output buffer and trim engine
+is one sized cap_mim_m3_1. The sixteen slices of each threshold inverter sit in
+one row, each input beside its diode, and the sixteen reference slices in the
+shared block. The drawn size printed by ``make layout`` is 835.5 by 210.5 um
+(one stage 144.3 by 210.7 um), and signoff/ring.toml reports ring.area_um2 as
+175,860 um2 in the CI run of section 4, DRC and LVS clean. The handoff, start-up block, output buffer and trim engine
 are not drawn, so the macro's total area is not known. The routed trim engine
 fits a 120 by 120 um die in the flow.
 
@@ -542,8 +577,8 @@ fits a 120 by 120 um die in the flow.
 =================
 
 The curves are drawn by doc/plots.py (``make plots``) from the trim bench's
-results in the ``make release`` run on commit 79a38c7, at the codes trimmed
-at each corner, on the extracted ring.
+results in the CI run of section 4, at the codes trimmed at each corner, on
+the extracted ring.
 
 The first figure gives the period against temperature from the trim bench's
 box runs at 0, 15, 27, 40, 55 and 70 C.

@@ -14,7 +14,8 @@ none, and the run that covers it. CI runs are clean-clone runs of ``.ci/run``
 with an empty HOME, and every ring figure is on Magic's extraction of
 layout/ring.py with the handoff, start-up and output buffer as schematics.
 The cost of each CI run is given in doc/run_cost.rst, and the failure notes
-named as failures N are in doc/failures.rst.
+named as failures N are in doc/failures.rst. Finding J1 was met in the
+landed project, not in a review.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +33,9 @@ named as failures N are in doc/failures.rst.
      - A 3-bit range code selects one of eight native stacks, and
        C0 = 8 Cu. The weak ranges are long stacks of wider natives
        (failures 22).
-     - Trim bench in the CI run on 79a38c7: tc 0 everywhere, rng and fc
-       2 and 71 (tt), 4 and 65 (ss_cold), 0 and 39 (ff_hot), 0 and 86
-       (sf), 5 and 50 (fs), each within 0.35 % of 10.00 ms.
+     - Trim bench in the CI run on c28ed37: tc 0 everywhere, rng and fc
+       2 and 109 (tt), 3 and 34 (ss_cold), 0 and 50 (ff_hot), 0 and 103
+       (sf), 5 and 101 (fs), each within 0.52 % of 10.00 ms.
    * - R2
      - The native at zero gate-source voltage may rise with temperature,
        so no TC code would flatten the period.
@@ -42,15 +43,15 @@ named as failures N are in doc/failures.rst.
      - It does rise, and so does the off PMOS, at every corner. Three
        drift attempts are recorded (doc/drift/attempt_1.rst to
        attempt_3.rst), and the locked limits mark drift out of reach.
-     - Unit bench at every corner on 6054dca (native 7.6 times and PMOS
-       92 times from 0 to 70 C at tt, datasheet section 4.1); drift 24,685
-       (sf) to 48,313 ppm/C (fs) in the CI run on 79a38c7.
+     - Unit bench at every corner on 66a9a54 (native 7.8 times and PMOS
+       93 times from 0 to 70 C at tt, datasheet section 4.1); drift 22,820
+       (sf) to 46,527 ppm/C (fs) in the CI run on c28ed37.
    * - R3
      - Held stages draw charging-path current with no cut in the path.
      - Serious
      - A stage rail switched to VDD only while the stage charges.
-     - Current bench in the all-core CI run on 13fa10d: held stages at most
-       0.19 pA each beside core_na 3.72 nA.
+     - Current bench in the CI run on c28ed37: held stages at most 0.21 pA
+       each beside core_na 4.79 nA.
    * - R4
      - A jitter estimate read at one point of the ramp reads about four
        times low.
@@ -59,15 +60,15 @@ named as failures N are in doc/failures.rst.
        voltage V moves the trip by dq / I(V), so the white part is the
        integral of S C dV / (2 I^3).
      - tests/test_jitter.py (1 nA, 2 pF, 0.8 V gives 316 ppm); jitter
-       bench, 204 to 443 ppm in the CI run on 79a38c7.
+       bench, 234 to 387 ppm in the CI run on c28ed37.
    * - R5
      - A ratioed inverter's trip point moves about 0.34 V/V, which alone
        breaks the supply row.
      - Serious
      - The trip point is set by an NMOS input on one NMOS diode with a
        mirrored native load.
-     - Own row trip_supply_slope: 0 to -0.029 V/V (ss_cold) in the CI run
-       on 79a38c7; supply_change 0.042 to 0.43 %.
+     - Own row trip_supply_slope: 0 to -0.028 V/V (tt, one 5 mV sweep
+       step) in the CI run on c28ed37; supply_change 0.27 to 1.00 %.
    * - R6
      - A signed figure under a lone maximum passes when negative.
      - Serious
@@ -113,8 +114,8 @@ named as failures N are in doc/failures.rst.
      - Serious
      - Every gate after the threshold inverter is starved from the shared
        bias or closed in the loop through the boost (failures 19).
-     - Current bench in the all-core CI run on 13fa10d: core_na 3.72 nA,
-       trip chain 37.0 pA.
+     - Current bench in the CI run on c28ed37: core_na 4.79 nA, trip chain
+       40.1 pA.
    * - B2
      - At sf the weakest range was three times too strong, and the search
        ended 24 % short at rng 0, fc 127.
@@ -136,23 +137,23 @@ named as failures N are in doc/failures.rst.
      - One 6.5 us step took a whole handoff (failures 20). Every
        whole-ring run uses gear with trtol 1 and fails on a period
        without exactly five handoffs.
-     - Trim bench's supply runs in the CI run on 79a38c7, five handoffs in
-       every measured period, 0.042 to 0.43 %.
+     - Trim bench's supply runs in the CI run on c28ed37, five handoffs in
+       every measured period, 0.27 to 1.00 %.
    * - B5
      - Start-up samples missed at ss_cold.
      - Serious
      - The run's bound follows the corner's stage time, and the run fails
        unless each enable rises twice before the second tick.
-     - Start-up bench in the CI run on 79a38c7: one charging stage, first
-       tick after 0.64 to 1.27 periods.
+     - Start-up bench in the CI run on c28ed37: one charging stage, first
+       tick after 0.60 to 1.45 periods.
    * - B6
      - Jitter 5,987 ppm at fs and no figure at ss_cold.
      - Serious
      - The comparator's noise is referred through the ramp's slope, the
        sweep starts at 10 uHz, and the bias mirror has four times the area
        (failures 35).
-     - Jitter bench in the CI run on 79a38c7: 381, 443, 416, 356 and
-       204 ppm at tt, ss_cold, ff_hot, sf and fs.
+     - Jitter bench in the CI run on c28ed37, at the trimmed codes: 387,
+       362, 275, 284 and 234 ppm at tt, ss_cold, ff_hot, sf and fs.
    * - B7
      - CI took 32 minutes, set by the search.
      - Serious
@@ -180,7 +181,7 @@ named as failures N are in doc/failures.rst.
      - The range step is replayed on one stage, TC is swept at that range,
        and the bench fails when the search lands elsewhere (failures 24).
      - Trim bench: tc_sweep_range equals rng_code at every corner in the
-       CI run on 79a38c7.
+       CI run on c28ed37.
    * - B11
      - A shared native reference would add noise and current to every
        stage.
@@ -193,14 +194,14 @@ named as failures N are in doc/failures.rst.
      - Serious
      - A closing count at the chosen codes, and fail raised beside done
        when it lies outside 96 to 104 or a trial saw no tick.
-     - Logic bench in the CI run on 79a38c7 (122 cases, the stall cases
+     - Logic bench in the CI run on c28ed37 (122 cases, the stall cases
        with fail high and parts at rng 0, 3, 6 and 7 with fail low); the
        trim bench's engine_fail 0 at every corner.
    * - C2
      - Review rows stated the first build as the present one.
      - Moderate
      - Each row states the present build and its run.
-     - This table, read against the CI run on 79a38c7.
+     - This table, read against the CI run on c28ed37.
    * - C3
      - CI needed about 360 CPU minutes, past what a 2-core machine runs in
        120 minutes.
@@ -216,22 +217,22 @@ named as failures N are in doc/failures.rst.
        stage is fitted from one-stage transients at two frequency codes and
        three temperatures, with the TC current's own power (failures 40
        and 44).
-     - Model bench in the CI run on 79a38c7: model_agreement 0.65 (fs) to
-       1.79 % (ff_hot), with boost_ms printed at every corner.
+     - Model bench in the CI run on c28ed37: model_agreement 0.34 (fs) to
+       0.97 % (ff_hot), with boost_ms printed at every corner.
    * - C5
      - A planted fault in spice/ring.spice reaches no bench but LVS.
      - Moderate
      - The fault cap_bit_order is planted in layout/ring.py and rebuilt by
        ``make layout``, so every bench simulates the redrawn extraction.
-     - Faults check in the CI run on b7a6d1f: array_dnl 125.9 LSB at every
-       corner against 0.40 to 0.76 LSB clean.
+     - Faults check in the CI run on c28ed37: array_dnl 125.9 to 126.0 LSB
+       at every corner against 0.41 to 0.75 LSB clean.
    * - C6
      - A white jitter term alone gives an Allan deviation known before the
        run, with no flicker floor.
      - Moderate
      - The model draws the flicker part, fitted from .noise down to 10 uHz,
        as seeded processes, and the record holds the temperature.
-     - ``make allan`` at tt over 10 h: 305 to 353 ppm from 1 s to 1 hour
+     - ``make allan`` at tt over 10 h: 293 to 339 ppm from 1 s to 1 hour
        (doc/allan.rst); tests/test_allan.py.
    * - D1
      - The locked drift row listed its attempts as text where signoff opens
@@ -239,39 +240,39 @@ named as failures N are in doc/failures.rst.
      - Serious
      - The lock names the three attempt records under doc/drift/, and the
        stand-in and its 'tool:' rows are removed (failures 46).
-     - CI run on 79a38c7: every row judged, all three planted faults
-       caught; ``make release`` ends OPEN on the timer on drift alone and
-       PASS on the ring.
+     - CI run on c28ed37: every row judged, all three planted faults
+       caught, the timer OPEN on drift alone and the ring PASS.
    * - D2
      - The run took 274 CPU minutes, about 137 minutes on two cores.
      - Serious
      - The search runs one period a trial from a forced token, and the box,
        supply and model ring runs stop at the fifth handoff (failures 47
        and 48).
-     - Not met. Two-core CI runs on 79a38c7 and 8338c3d: 135.6 and 140.4
-       minutes, 262 and 263 CPU minutes (doc/run_cost.rst).
+     - Not met. Two-core CI runs on 79a38c7, 8338c3d and c28ed37: 135.6,
+       140.4 and 111.2 minutes, 262, 263 and 214 CPU minutes
+       (doc/run_cost.rst).
    * - D3
      - A code set a few reference cycles after a tick leaves the charging
        stage partly on the old code.
      - Serious
      - The code is loaded at the tick edge into a tick-clocked register,
        and the counted period begins at that edge.
-     - Trim bench in the CI run on 79a38c7: every search in 12 periods,
-       0.006 to 0.35 % from 10.00 ms, fail low.
+     - Trim bench in the CI run on c28ed37: every search in 12 periods,
+       0.13 to 0.51 % from 10.00 ms, fail low.
    * - D4
      - The flag read at the raw tick sees a count 2 to 3 short.
      - Serious
      - The flag compares the live count with 107 and 97, each threshold less
        the synchroniser's latency, and the code is read back from the tick
        register.
-     - Logic bench in the CI run on 79a38c7: 80 searches at 10.05 to
+     - Logic bench in the CI run on c28ed37: 80 searches at 10.05 to
        10.35 ms and 20 phases each, within one code of the exact code.
    * - D5
      - A 100 ms stall limit rejects legal range trials of up to 2.2 s.
      - Serious
      - Range trials and the first-tick wait run to 6.55 s, and fine trials
        and the closing period keep 100 ms.
-     - Logic bench in the CI run on 79a38c7: twelve parts at rng 6 and 7
+     - Logic bench in the CI run on c28ed37: twelve parts at rng 6 and 7
        with fail low, stalls raising fail after 6,553.7 and 100.2 ms.
    * - D6
      - At a range change a compensation table would fall back to the nearer
@@ -305,13 +306,20 @@ named as failures N are in doc/failures.rst.
      - Under ``signoff run`` every bench runs one simulation at a time
        (BENCH_SIMULATIONS, default 1). ``make trim`` and ``make
        model-params`` share their cores (failures 49).
-     - Not met on this machine. Two-core CI run on 8338c3d: 140.4 minutes
-       and 263 CPU minutes with the same figures; all-core run on 13fa10d
-       61.4 minutes; ``make trim`` 17.9 minutes (doc/run_cost.rst, sections
-       2.9 and 2.10).
+     - Not met on this machine. Two-core CI runs on 8338c3d and c28ed37:
+       140.4 and 111.2 minutes, 263 and 214 CPU minutes; all-core run on
+       13fa10d 61.4 minutes; ``make trim`` 13.9 minutes
+       (doc/run_cost.rst, sections 2.9 to 2.11).
    * - D11
      - This record had become a run log of 1,078 lines.
      - Moderate
      - The table alone stays here, and the run-cost history moved to
        doc/run_cost.rst.
      - This file.
+   * - J1
+     - At the trimmed codes the pA threshold inverter decided for 0.17 to
+       5.1 ms, and jitter reached 720 ppm.
+     - Serious
+     - Sixteen inverter and reference slices, and the jitter bench at the
+       trimmed codes (failures 50).
+     - Jitter bench in the CI run on c28ed37: 234 to 387 ppm.

@@ -299,3 +299,40 @@ model bench 59 and the start-up fault 19. Within 160 CPU minutes on this
 machine the run would need about 100 fewer, which is more than every box,
 supply and model ring run together. That is a choice of which whole-ring
 periods to run, and it is not made here.
+
+2.11 Commit c28ed37, two cores, sliced threshold inverter
+---------------------------------------------------------
+
+The two-core run (``taskset -c 0,1``, CI=true, empty HOME) of the ring with
+sixteen threshold inverter and reference slices (failures 50) passed (exit
+0, timer SIGNOFF OPEN on drift alone with all three planted faults caught,
+ring SIGNOFF PASS) in 111 minutes 14 seconds and 12,832 CPU s (214 CPU
+minutes, from ``times``), over the aims of 110 minutes and 160 CPU minutes
+and within the 120 minutes that a two-core CI machine allows. Other jobs ran
+beside it on the six other cores: ``make allan``, ``make crossings`` and, for
+its last 30 minutes, ``make production-trim``. The /proc sampler started 28
+minutes into the run, so the trim bench at tt and ss_cold, the flow and the
+tests were not read, and the table gives the benches and corners that were.
+
+=================================  ==============  =========  ===============
+Bench or phase                     Slowest corner  CPU (s)    Corners read (s)
+=================================  ==============  =========  ===============
+trim (ff_hot, sf, fs read)         fs              1,258      3,595
+model                              ss_cold         705        3,145
+startup                            ss_cold         198        676
+array, 128 codes                   ss_cold         180        407
+current                            tt              183        183
+stage, 20 samples                  tt              105        105
+unit                               ss_cold         80         351
+jitter                             ff_hot          53         198
+fault startup_cap_unit                             817
+fault cap_bit_order                                423
+spec check (wall)                                  5,824
+faults check (wall)                                824
+=================================  ==============  =========  ===============
+
+Against section 2.10 the run took 29 minutes and 49 CPU minutes less with
+the same benches and more devices in the ring. The trim bench's three corners
+that were read took 1,162 to 1,258 CPU s against 1,822 s at its slowest in
+section 2.10. The cause of the difference between the two runs on this
+machine was not found.

@@ -39,11 +39,11 @@ stage 4 starts charging, so one period is five stage times.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-24 on commit
-79a38c7, on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME); `make
-release` on the same commit, and the all-core clean-clone CI run of
-2026-12-25 on commit 13fa10d, gave the same figures. signoff judges every row
-at every corner it names and every planted fault. The ring is simulated as
+The figures below come from the clean-clone CI run of 2026-12-25 on commit
+c28ed37, on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true);
+`signoff sim` of each bench at every corner on the same ring gave the same
+figures. signoff judges every row at every corner it names and every planted
+fault. The ring is simulated as
 Magic's extraction of layout/ring.py; the handoff, start-up and output buffer
 are schematics. The trim rows are taken at 27 C and 1.8 V at each process
 corner, the other rows at each corner's own conditions (tt, sf and fs at
@@ -53,29 +53,29 @@ signed off.
 
 | Row | Limit | Figure | View | Source |
 |---|---|---|---|---|
-| function_typical | at most 4 % | 0.30 %, tt (rng 2, fc 71) | extracted | trim bench |
-| period_trimmed | at most 4 % | 0.006 to 0.35 % over the five corners, each search in 12 periods, engine fail low | extracted | trim bench |
-| core_current | at most 10 nA | 3.72 nA at tt, at the codes trimmed there | extracted | current bench |
-| drift | at most 1500 ppm/C | 24,685 (sf) to 48,313 (fs) ppm/C, not met; out of reach after three recorded attempts | extracted | trim bench |
-| supply_change | at most 12 % | 0.042 to 0.43 % | extracted | trim bench |
-| charge_per_cycle | at least 300 fC | 3261 (ff_hot) to 7232 fC | extracted | trim bench |
-| array_span | at least 8 | 11.7 to 12.5 | extracted | array bench |
+| function_typical | at most 4 % | 0.44 %, tt (rng 2, fc 109) | extracted | trim bench |
+| period_trimmed | at most 4 % | 0.13 to 0.51 % over the five corners, each search in 12 periods, engine fail low | extracted | trim bench |
+| core_current | at most 10 nA | 4.79 nA at tt, at the codes trimmed there | extracted | current bench |
+| drift | at most 1500 ppm/C | 22,820 (sf) to 46,527 (fs) ppm/C, not met; out of reach after three recorded attempts | extracted | trim bench |
+| supply_change | at most 12 % | 0.27 to 1.00 % | extracted | trim bench |
+| charge_per_cycle | at least 300 fC | 2904 (ss_cold) to 8144 fC | extracted | trim bench |
+| array_span | at least 8 | 11.0 to 11.9 | extracted | array bench |
 | startup_one_hot | exactly 1 | 1 at every corner | extracted | startup bench |
-| startup_first_tick | at most 2 periods | 0.64 (ss_cold) to 1.27 (ff_hot) | extracted | startup bench |
-| jitter (estimate) | at most 500 ppm | 204 (fs) to 443 (ss_cold) ppm | extracted | jitter bench |
-| stage_mismatch | reported | sigma/mean 11.1 % over 20 samples, tt | extracted | stage bench |
-| model_agreement | at most 3 % | 0.65 (fs) to 1.79 % (ff_hot) over six points, tc 15 among them | model against extracted | model bench |
+| startup_first_tick | at most 2 periods | 0.60 (ss_cold) to 1.45 (ff_hot) | extracted | startup bench |
+| jitter (estimate) | at most 500 ppm | 234 (fs) to 387 (tt) ppm, at the trimmed codes, record of 1000 periods | extracted | jitter bench |
+| stage_mismatch | reported | sigma/mean 15.3 % over 20 samples, tt | extracted | stage bench |
+| model_agreement | at most 3 % | 0.34 (fs) to 0.97 % (ff_hot) over six points, tc 15 among them | model against extracted | model bench |
 | logic_bench | 0 failures | 0 (122 cases) | RTL on the model | logic bench |
 | logic_reset | 0 unknown outputs | 0 | RTL | logic bench |
 | logic_route | 0 violations | 0 | routed engine | flow bench |
 | logic_setup_slack | at least 0 ns | 16.94 ns (the 20 ns bound into the tick-clocked register; slow, 5 % derate) | routed engine | flow bench |
 | logic_hold_slack | at least 0 ns | 0.21 ns (fast, 5 % derate) | routed engine | flow bench |
-| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.029 V/V | extracted | unit bench |
-| array_dnl (own row) | at most 1 LSB | 0.40 (ss_cold) to 0.76 LSB (ff_hot) | extracted | array bench |
+| trip_supply_slope (own row) | within 0.08 V/V | 0 to -0.028 V/V | extracted | unit bench |
+| array_dnl (own row) | at most 1 LSB | 0.41 (ss_cold) to 0.75 LSB (ff_hot) | extracted | array bench |
 
-The ring is drawn by layout/ring.py (782 by 201 um, ring.area_um2 157,020
-in signoff/ring.toml, CI run on 305ac83), DRC and LVS clean. The model's
-Allan deviation at tt is 305 to 353 ppm from 1 s to 1 hour with the
+The ring is drawn by layout/ring.py (836 by 211 um, ring.area_um2 175,860
+in signoff/ring.toml, CI run on c28ed37), DRC and LVS clean. The model's
+Allan deviation at tt is 293 to 339 ppm from 1 s to 1 hour with the
 temperature held (model figure, doc/allan.rst), and the production trim met
 4 % at every corner (doc/production_trim.rst).
 
@@ -96,30 +96,30 @@ fail flag, the number of periods that the search took and the trimmed tick
 period. Under `signoff run` every bench runs one simulation at a time, since
 signoff already runs a job a core; `make trim` runs up to as many as the
 cores it is given (`BENCH_SIMULATIONS`, which changes no deck and no figure).
-On the tree of commit 13fa10d, alone on eight cores, it took 17 minutes
-54 seconds against its 10-minute aim, and chose tc 0, rng 2 and fc 71 at tt
-in 12 periods, 0.2997 % from 10.00 ms, as in CI.
+On commit c28ed37, alone on eight cores, it took 13 minutes 53 seconds
+against its 10-minute aim, and chose tc 0, rng 2 and fc 109 at tt in 12
+periods, 0.4361 % from 10.00 ms, as in CI. It ends with an error, because
+`signoff sim` exits with 1 on the missed drift row.
 
-The clean-clone CI run on commit 8338c3d on two cores (`taskset -c 0,1 bash
+The clean-clone CI run on commit c28ed37 on two cores (`taskset -c 0,1 bash
 .ci/run`, empty HOME, CI=true, one simulation a job) passed (.ci/run exit 0)
-but took 140 minutes 21 seconds and 263 CPU minutes (`/usr/bin/time`), over
-the aims of 110 minutes and 160 CPU minutes and over the 120 minutes that a
-two-core CI machine allows. The all-core run on commit 13fa10d took 61
-minutes 21 seconds against the 30-minute aim. A time point costs more on this
-machine than in the figures behind those aims, and the trim and model benches
-hold about 190 of the 263 CPU minutes (doc/run_cost.rst; signoff/pending).
+in 111 minutes 14 seconds and 214 CPU minutes (`times`), over the aims of
+110 minutes and 160 CPU minutes and within the 120 minutes that a two-core
+CI machine allows. Other jobs ran on the machine's six other cores beside it.
+The trim and model benches hold most of its CPU time (doc/run_cost.rst;
+signoff/pending). Its last lines:
 
-    make release  # signoff run --release on both configurations
-
-`make release` on commit 79a38c7 (a clean clone beside a copy of the shared
-folder, empty HOME, 8 cores) took 46 minutes and ended:
-
-    PASS  faults       3 of 3 items passed, 621 s
+    PASS  faults       3 of 3 items passed, 824 s
     SIGNOFF OPEN timer (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     ...
     PASS  faults       1 of 1 items passed, 4 s
-    figures: ring.area_um2=1.5702e+05
+    figures: ring.area_um2=1.7586e+05
     SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
+
+    make release  # signoff run --release on both configurations
+
+`make release` was last run on commit 79a38c7, before the threshold inverter
+slices of doc/failures.rst 50, and ended with the same two verdicts.
 
 The timer is OPEN only on the spec check's drift row, which stands on
 signoff/pending as out of reach with its three recorded attempts; every
@@ -130,6 +130,7 @@ Outside CI:
 
     make production-trim   # TC sweep and search at all five corners, doc/production_trim.rst
     make allan             # 10 h of model ticks at tt, doc/allan.rst and doc/allan.png
+    make trimmed-codes     # trim bench at all five corners, benches/trimmed_codes.toml for the jitter bench
     make model-params      # the model bench at all five corners, model/params/
     make plots             # datasheet curves from the results of make signoff
     make logic             # engine bench and reset test alone
