@@ -33,7 +33,7 @@ TARGET_PERIOD   = 10.0e-3
 # specification's 4 % and that belong to another ring.
 CODES_TOLERANCE = 0.05
 
-# The DC ramp to the trip runs within 1.5 % of the transient at every corner.
+# The DC ramp to the trip runs within 1 % of the transient at every corner.
 RAMP_TOLERANCE  = 0.05
 
 SWEEP_STEP      = 5e-3      # V, node sweeps
@@ -41,7 +41,7 @@ NOISE_POINTS    = 16        # node voltages with .noise, equal in stage time
 CAP_FREQUENCY   = 1e6       # Hz, above the inverter's gain, below the array's RC
 
 # The record is 1000 periods, so the flicker integrals start at
-# 1 / (1000 periods). The slowest stage, at ss_cold, is about 6 ms.
+# 1 / (1000 periods). The slowest stage, at ss_cold, is about 7 ms.
 RECORD_PERIODS  = 1000
 PATH_SWEEP      = (1e-5, 1e6)
 INVERTER_SWEEP  = (1e-5, 1e8)

@@ -220,10 +220,11 @@ def stage_run(times, columns, dc_trip, vdd):
     """Figures of one released stage from its transient.
 
     columns: en, the node x and trip. The stage time runs from en to trip,
-    each through half the supply. The leakage ramp ends at the trip, where the
-    boost takes the node over, and the decision window runs from the node's
-    crossing of the DC trip point to the trip. dc_trip None leaves the window
-    out.
+    each through half the supply. The boost turns on with the trip and lifts
+    the node within the time step of the trip's edge, so the leakage ramp
+    ends at the last sample before that edge, never at a point interpolated
+    onto the boost's step. The decision window runs from the node's crossing
+    of the DC trip point to that sample. dc_trip None leaves the window out.
     """
     if len(columns) != 3:
         raise MeasureError(f"a stage run needs 3 columns, got {len(columns)}")
@@ -235,14 +236,15 @@ def stage_run(times, columns, dc_trip, vdd):
     tripped = crossing(times, trip, half, after=release)
     if tripped is None:
         raise MeasureError(f"the stage did not trip within {times[-1] - release:.4g} s of its release")
-    end = interpolate(times, node, tripped)
-    figures = {"stage": tripped - release, "trip": tripped, "end_v": end}
+    last = max(index for index, time in enumerate(times) if time < tripped)
+    decided, end = times[last], node[last]
+    figures = {"stage": tripped - release, "trip": decided, "end_v": end}
     if dc_trip is None:
         return figures
     dc_cross = crossing(times, node, finite(dc_trip, "the DC trip point"), after=release)
-    if dc_cross is None or dc_cross >= tripped:
+    if dc_cross is None or dc_cross >= decided:
         raise MeasureError(f"the node does not pass the DC trip point {dc_trip:.4g} V before the trip")
-    figures.update(dc_cross=dc_cross, window_slope=(end - dc_trip) / (tripped - dc_cross))
+    figures.update(dc_cross=dc_cross, window_slope=(end - dc_trip) / (decided - dc_cross))
     return figures
 
 

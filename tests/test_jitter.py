@@ -167,10 +167,11 @@ def test_flicker_window_follows_the_stage_time_given():
 
 
 def stage_columns(trip_at=2.01e-3, end=0.5, count=2001, trips=1):
-    # en rises at 10 us, the node ramps to end at 2.01 ms, trip rises there
+    # en rises at 10 us, the node ramps to end at 2.01 ms, trip rises there and
+    # the boost lifts the node to 0.9 V at the same sample
     times = [2.2e-3 * index / (count - 1) for index in range(count)]
     enable = [0.0 if time < 10e-6 else 1.8 for time in times]
-    node = [max(0.0, min(end, end * (time - 10e-6) / 2e-3)) for time in times]
+    node = [0.9 if time >= trip_at else max(0.0, min(end, end * (time - 10e-6) / 2e-3)) for time in times]
     trip = [1.8 if any(at <= time < at + 5e-5 for at in (trip_at, trip_at - 1e-3)[:trips]) else 0.0 for time in times]
     return times, [enable, node, trip]
 
@@ -179,6 +180,7 @@ def test_stage_run_known_window():
     times, columns = stage_columns()
     figures = noise.stage_run(times, columns, 0.3, 1.8)
     assert figures["stage"] == approx(2.0e-3, rel=2e-3)
+    # the node before the boost's step, never a point on that step
     assert figures["end_v"] == approx(0.5, rel=1e-3)
     assert figures["dc_cross"] == approx(1.21e-3, rel=2e-3)
     assert figures["window_slope"] == approx(250, rel=1e-2)
@@ -316,3 +318,14 @@ def test_command_fails_without_its_process(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_PROCESS" in done.stderr
     assert "period_ppm" not in done.stdout
+
+
+def test_current_bench_runs_at_the_tt_codes():
+    # current.sp ties the timer's code pins by hand, so it must follow the table
+    text = (ROOT / "benches" / "current.sp").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith("xtimer "))
+    pins = line.split()[3:17]
+    assert set(pins) <= {"code_low", "code_high"} and len(pins) == 14
+    bits = [pin == "code_high" for pin in pins]
+    value = lambda part: sum(1 << index for index, bit in enumerate(part) if bit)
+    assert (value(bits[0:4]), value(bits[4:7]), value(bits[7:14])) == jitter.trimmed_codes("tt")
