@@ -119,7 +119,9 @@ Every figure below comes from one clean-clone CI run on commit c28ed37 of
 2026-12-25 on two cores (``taskset -c 0,1 bash .ci/run``, signoff run of kind
 models, which judged every row and planted fault). ``signoff sim`` of each
 bench at every corner on the same ring gave the same figures, and the unit
-bench's table in section 4.1 comes from such a run. Extracted means that the
+bench's table in section 4.1 comes from such a run. The jitter rows and
+section 4.4 come from ``signoff sim`` of the jitter bench at every corner on
+commit cf8e2b4, which ends the ramp before the boost's step (failures 52). Extracted means that the
 ring is Magic's extraction of layout/ring.py and that the handoff, start-up
 and output buffer are their schematics, as only the ring is drawn; signoff
 prints such rows as met on the schematic, since part of the netlist is a
@@ -228,18 +230,18 @@ trims.
      - extracted
    * - jitter
      - at most 500 ppm (estimate)
-     - 387
-     - 362
-     - 275
-     - 284
+     - 392
+     - 361
+     - 324
+     - 305
      - 234
      - extracted
    * - jitter_stretch (not met)
      - at most 200 ppm (stretch, estimate)
-     - 387
-     - 362
-     - 275
-     - 284
+     - 392
+     - 361
+     - 324
+     - 305
      - 234
      - extracted
    * - stage_mismatch
@@ -430,9 +432,10 @@ and 34). The trim, current and jitter benches were not run at the crossings.
 -------------------
 
 A transient of stage 0, released from its held state at the trimmed codes,
-gives the stage time, the node's voltage at the trip and the threshold
-inverter's decision window, which runs from the node's crossing of the DC
-trip point to the trip. The charging path's current noise comes from .noise
+gives the stage time, the node's voltage at the last time step before the
+trip's edge (the boost lifts the node within that edge's step) and the
+threshold inverter's decision window, which runs from the node's crossing of
+the DC trip point to that step. The charging path's current noise comes from .noise
 at 16 node voltages along the ramp up to the trip, with the inverter's output
 held high so that the boost stays off. A noise charge at node voltage V moves
 the trip by dq / I(V), so the white part is the integral of S C dV / (2 I^3)
@@ -441,23 +444,23 @@ inverter's input noise comes from .noise at its DC trip point, is averaged
 over the decision window (the integral of S(f) sinc^2(pi f tau)) and is
 turned into time by the node's mean slope in the window. The five stages add
 in power. The table below gives the parts at each corner (extracted, from
-the run of section 4).
+the jitter bench run of section 4 on commit cf8e2b4).
 
 =======  =========  =========  =======  ==========  ========  ===========  =====  =======  ========  ======
 Corner   rng, fc    Stage      DC trip  Node at     Window    Slope in     Path   Path     Inverter  Period
                     time (ms)  (V)      trip (V)    (ms)      window       white  flicker  (ppm)     (ppm)
                                                               (V/s)        (ppm)  (ppm)
 =======  =========  =========  =======  ==========  ========  ===========  =====  =======  ========  ======
-tt       2, 109     2.011      0.348    0.424       0.737     103          73     318      208       387
-ss_cold  3, 34      6.860      0.281    0.424       4.473     32           124    328      87        362
-ff_hot   0, 50      0.732      0.413    0.445       0.088     367          78     96       246       275
-sf       0, 103     2.004      0.429    0.464       0.296     119          54     109      257       284
-fs       5, 101     1.994      0.266    0.421       1.241     125          74     186      121       234
+tt       2, 109     2.011      0.348    0.420       0.737     98           71     318      218       392
+ss_cold  3, 34      6.860      0.281    0.423       4.473     32           123    328      88        361
+ff_hot   0, 50      0.732      0.413    0.439       0.088     300          76     96       300       324
+sf       0, 103     2.004      0.429    0.461       0.296     109          53     109      280       305
+fs       5, 101     1.994      0.266    0.421       1.241     124          74     186      122       234
 =======  =========  =========  =======  ==========  ========  ===========  =====  =======  ========  ======
 
 Sixteen slices of the threshold inverter carry 16 times the reference's unit
 current at the same trip point, so the decision takes 0.09 to 4.5 ms and the
-inverter's part is 87 to 257 ppm. The charging path's flicker noise, from the
+inverter's part is 88 to 300 ppm. The charging path's flicker noise, from the
 native stacks, is the larger part at tt and ss_cold.
 
 5. Trim procedure
@@ -557,7 +560,7 @@ fs       0.34         -0.34          1.29            5, 102, 62
 The Allan deviation of the model's tick period at tt, 27 C and 1.8 V, with the
 temperature held, is 293 to 339 ppm from 1 s to 1 hour over a 10 h record
 (``make allan``, model figure, doc/allan.rst). The fitted flicker part sets
-every point, and the white part alone would give 7.3 ppm at 1 s. A real part
+every point, and the white part alone would give 7.2 ppm at 1 s. A real part
 is not held at one temperature, and 1 mK moves its period by 25 to 49 ppm.
 
 7. Area

@@ -60,7 +60,7 @@ landed project, not in a review.
        voltage V moves the trip by dq / I(V), so the white part is the
        integral of S C dV / (2 I^3).
      - tests/test_jitter.py (1 nA, 2 pF, 0.8 V gives 316 ppm); jitter
-       bench, 234 to 387 ppm in the CI run on c28ed37.
+       bench, 234 to 392 ppm at every corner on cf8e2b4.
    * - R5
      - A ratioed inverter's trip point moves about 0.34 V/V, which alone
        breaks the supply row.
@@ -152,8 +152,8 @@ landed project, not in a review.
      - The comparator's noise is referred through the ramp's slope, the
        sweep starts at 10 uHz, and the bias mirror has four times the area
        (failures 35).
-     - Jitter bench in the CI run on c28ed37, at the trimmed codes: 387,
-       362, 275, 284 and 234 ppm at tt, ss_cold, ff_hot, sf and fs.
+     - Jitter bench at every corner on cf8e2b4, at the trimmed codes: 392,
+       361, 324, 305 and 234 ppm at tt, ss_cold, ff_hot, sf and fs.
    * - B7
      - CI took 32 minutes, set by the search.
      - Serious
@@ -322,4 +322,4 @@ landed project, not in a review.
      - Serious
      - Sixteen inverter and reference slices, and the jitter bench at the
        trimmed codes (failures 50).
-     - Jitter bench in the CI run on c28ed37: 234 to 387 ppm.
+     - Jitter bench at every corner on cf8e2b4: 234 to 392 ppm.

@@ -42,7 +42,8 @@ stage 4 starts charging, so one period is five stage times.
 The figures below come from the clean-clone CI run of 2026-12-25 on commit
 c28ed37, on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true);
 `signoff sim` of each bench at every corner on the same ring gave the same
-figures. signoff judges every row at every corner it names and every planted
+figures. The jitter row comes from `signoff sim` of the jitter bench at every
+corner on commit cf8e2b4, which corrected the ramp's end. signoff judges every row at every corner it names and every planted
 fault. The ring is simulated as
 Magic's extraction of layout/ring.py; the handoff, start-up and output buffer
 are schematics. The trim rows are taken at 27 C and 1.8 V at each process
@@ -62,7 +63,7 @@ signed off.
 | array_span | at least 8 | 11.0 to 11.9 | extracted | array bench |
 | startup_one_hot | exactly 1 | 1 at every corner | extracted | startup bench |
 | startup_first_tick | at most 2 periods | 0.60 (ss_cold) to 1.45 (ff_hot) | extracted | startup bench |
-| jitter (estimate) | at most 500 ppm | 234 (fs) to 387 (tt) ppm, at the trimmed codes, record of 1000 periods | extracted | jitter bench |
+| jitter (estimate) | at most 500 ppm | 234 (fs) to 392 (tt) ppm, at the trimmed codes, record of 1000 periods | extracted | jitter bench |
 | stage_mismatch | reported | sigma/mean 15.3 % over 20 samples, tt | extracted | stage bench |
 | model_agreement | at most 3 % | 0.34 (fs) to 0.97 % (ff_hot) over six points, tc 15 among them | model against extracted | model bench |
 | logic_bench | 0 failures | 0 (122 cases) | RTL on the model | logic bench |
