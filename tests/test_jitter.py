@@ -263,14 +263,20 @@ def test_log_values_missing_or_garbled_fail():
         noise.read_values(text, ["cap_01"])
 
 
-def test_command_fails_without_its_netlist(tmp_path):
+def run_command(tmp_path, **settings):
+    """The jitter bench run as signoff runs it, with the settings given."""
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8")
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8", **settings)
+    environment.pop("SIGNOFF_PROCESS", None)
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "jitter.py")], env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
-    assert "missing" in done.stderr
     assert "period_ppm" not in done.stdout
+    return done.stderr
+
+
+def test_command_fails_without_its_netlist(tmp_path):
+    assert "missing" in run_command(tmp_path)
 
 
 def test_log_grid_ends_exactly_on_its_bounds():
@@ -310,14 +316,7 @@ def test_trimmed_codes_bad_table_fails(tmp_path):
 def test_command_fails_without_its_process(tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
-    environment.pop("SIGNOFF_PROCESS", None)
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "jitter.py")], env=environment,
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "SIGNOFF_PROCESS" in done.stderr
-    assert "period_ppm" not in done.stdout
+    assert "SIGNOFF_PROCESS" in run_command(tmp_path, SIGNOFF_TEMP="27")
 
 
 def test_current_bench_runs_at_the_tt_codes():
